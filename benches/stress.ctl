@@ -1,0 +1,33 @@
+* stress  --  largest terminal voltages of the RF devices
+.control
+
+* pair
+let gs_pair = max(vecmax(abs(v(xdut.xn) - v(xdut.xpair.tail))), vecmax(abs(v(xdut.xp) - v(xdut.xpair.tail))))
+let gd_pair = max(vecmax(abs(v(xdut.xn) - v(xdut.dp))), vecmax(abs(v(xdut.xp) - v(xdut.dn))))
+let ds_pair = max(vecmax(abs(v(xdut.dp) - v(xdut.xpair.tail))), vecmax(abs(v(xdut.dn) - v(xdut.xpair.tail))))
+
+* injectors, source and drain interchange
+let g_pmos  = max(vecmax(abs(v(xdut.xinj.gp) - v(xdut.dp))), vecmax(abs(v(xdut.xinj.gp) - v(xdut.dn))))
+let d_pmos  = vecmax(abs(v(xdut.dp) - v(xdut.dn)))
+let g_nmos  = max(vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.sa))), vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.sb))))
+let d_nmos  = vecmax(abs(v(xdut.xinj.sa) - v(xdut.xinj.sb)))
+
+* buffer
+let gs_buf  = max(vecmax(abs(v(xdut.dp) - v(xdut.xbuf.tail))), vecmax(abs(v(xdut.dn) - v(xdut.xbuf.tail))))
+let gd_buf  = max(vecmax(abs(v(xdut.dp) - v(outn))), vecmax(abs(v(xdut.dn) - v(outp))))
+let ds_buf  = max(vecmax(abs(v(outn) - v(xdut.xbuf.tail))), vecmax(abs(v(outp) - v(xdut.xbuf.tail))))
+
+* totals
+let gate_source_v = max(max(gs_pair, g_pmos), max(g_nmos, gs_buf))
+let stress_v      = max(max(max(gate_source_v, gd_pair), max(ds_pair, d_pmos)), max(max(d_nmos, gd_buf), ds_buf))
+echo "gate_source_v = $&gate_source_v"
+echo "stress_v = $&stress_v"
+
+* PMOS injector well
+* Estimate the well current from the drop across its nominal 20.6 kohm feed.
+let well_forward_v = max(vecmax(v(xdut.dp) - v(xdut.xinj.nwell)), vecmax(v(xdut.dn) - v(xdut.xinj.nwell)))
+let well_current   = mean(v(xdut.xinj.nwell) - v(vdd)) / 20.6e3
+let well_current_ua = 1e6 * well_current
+echo "well_forward_v = $&well_forward_v"
+echo "well_current_ua = $&well_current_ua"
+.endc

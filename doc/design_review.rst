@@ -1,0 +1,214 @@
+.. ==============================================================================
+.. design_review.rst  --  faults found in the plan and their coverage
+.. ==============================================================================
+
+=====================
+Design review record
+=====================
+
+1. Scope
+========
+
+The plan of the divider was reviewed before any design work by readers who had
+no part in it and worked from the requirements and the plan alone. Each
+finding below is a failing case that they worked through by hand calculation
+or a scratch simulation. The plan was then fixed. A second reading of the plan
+and the specification added the cases S1 to S3. The last column names the
+bench or run of this project that covers the case, and says so where that
+bench belongs to later work.
+
+2. Findings
+===========
+
+The findings of the first review, with the fix adopted in the plan, are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 100 uA reference charging 0.3 to 0.5 pF of mirror gates to 0.7 V
+       takes 2 to 3 ns at slow_cold, and the 1 mV seed decays meanwhile, so
+       start-up reaches 4 to 8 ns against the 5 ns limit.
+     - blocks
+     - IREF is 500 uA with tail ratios of 10. The mirror uses 0.13 um
+       devices so that the nbias line charges within 0.5 ns, and nbias
+       carries no filter capacitor.
+     - startup bench at slow_cold, from zero with vdd and IREF ramped in
+       100 ps (row ``startup``).
+   * - R2
+     - With the pair's gates on D, the 36 GHz mode has a loop gain near 2.3
+       and grows faster than the 12 GHz mode. An amplitude-only start-up
+       measure would pass it.
+     - blocks
+     - The pair's gates are driven from X, where the third harmonic is
+       inverted.
+     - startup bench prints ``f_free_ghz`` and refuses a start outside
+       12.06 GHz +-10% (project row ``start_frequency``). The tank bench
+       prints the 36 GHz loop gain.
+   * - R3
+     - Real devices put about 155 fF on D. With L2 kept, f3/f1 falls to 2.82
+       and the 36 GHz peak is lost. No solution exists above
+       C_D = 4/(9 w1^2 L1h).
+     - blocks
+     - C_D is budgeted device by device and held below 0.8 of the bound.
+       The tank is solved again after extraction.
+     - tank bench, printing both peaks and f3/f1.
+   * - R4
+     - Trim capacitance on X alone moves w3/w1 from 2.91 to 3.08 over the
+       codes, against a 3.3% half-bandwidth of the third-harmonic peak.
+     - margin
+     - Every trim unit is split between D and X in the ratio C_D to C_X.
+     - tank bench over all eight codes.
+   * - R5
+     - The 1/sqrt(C) law makes the steps uneven, and fast_hot lands on code
+       7 with a residual of +1.06%, beyond half an LSB.
+     - margin
+     - Code 3 is placed at 12.06 GHz at tt. The lock range needed at a corner
+       is 125 MHz plus the residual of its held code.
+     - trim sweep record in ``runs/`` (``make trim``).
+   * - R6
+     - Extraction adds about 8 fF on D, one LSB of shift, so a code held on
+       the schematic fails the extracted band rows.
+     - blocks
+     - Codes are held for the netlist that the configuration simulates, and
+       the trim sweep runs again once the core is drawn.
+     - trim sweep on the extracted core, which comes with the layout.
+   * - R7
+     - 5 ns of free running equals the start-up limit, so the injection edge
+       can meet a growing oscillator at an undefined phase.
+     - margin
+     - The oscillator free-runs for 12 ns before the edge. The start phases
+       are set from the free-running crossings against the stable phase of a
+       locked reference run.
+     - locktime bench, and the lock-time tests on synthetic phase steps.
+   * - R8
+     - The conducting pair device sees twice the drain amplitude plus its own
+       drain-source voltage from gate to source, 1.67 V at an amplitude of
+       0.8 V against the kit's 1.65 V.
+     - margin
+     - The drain amplitude is held below 0.78 V at fast_hot.
+     - centre and startup benches print ``gate_source_v`` and ``stress_v``
+       (project rows ``gate_stress_locked`` and ``gate_stress_free``, see S3).
+   * - R9
+     - The NMOS injector's gate cannot rise above vdd while its source and
+       drain sit at vdd, so it adds capacitance but little injection.
+     - margin
+     - The PMOS injector is sized to carry the corner lock range alone.
+     - band bench at slow_cold, and the lock range with each injector alone,
+       recorded in ``runs/``.
+   * - R10
+     - A reference at 0.77 V drain voltage against tails at 0.25 V loses
+       about 23% of the tail current through DIBL, so the buffer swing falls
+       to 300 to 360 mV at slow_cold.
+     - margin
+     - The reference diode sits under a fifth-size pair replica whose gate is
+       at vdd, so its drain voltage follows the tails' drain.
+     - band bench ``swing_mv`` at slow_cold, and the bias bench printing both
+       tail currents against IREF.
+   * - R11
+     - Band-select by the middle of the locking codes leaves 24.00 GHz 340 MHz
+       from the free-running point when two codes lock at +215 and -145 MHz.
+     - blocks the logic
+     - The logic counts the free-running output with the input muted, runs a
+       binary search, holds the nearest code and then checks lock.
+     - logic testbench case with two locking codes in both orders. The logic
+       is later work and is listed as pending.
+   * - R12
+     - About 120 to 150 runs, with a serial chain of 21 lock-range runs of
+       90 s, exceed the 30 minute aim and a bench's default time.
+     - margin
+     - Coarse lock-range points run together and both edges are bisected at
+       once. Mismatch runs only at the two band edges. ``minutes`` is set on
+       the long benches.
+     - CI wall time, recorded in each closing note.
+   * - R13
+     - Drains at vdd and a gate at most at vdd give the NMOS injector 0.02 to
+       0.26 mA of injection against 0.6 to 1.7 mA from the PMOS.
+     - margin
+     - The NMOS injector's source and drain are coupled to D through
+       cap_cmim and biased one threshold below its gate.
+     - lock range with each injector alone, recorded in ``runs/``.
+   * - R14
+     - A PMOS gate bias from a plain divider moves the standing load of the
+       injector from 0.05 mS to 5.7 mS per half between corners. At
+       fast_hot the pair's net conductance turns positive and it stops.
+     - blocks
+     - The PMOS gate is biased through rppd from a diode-connected PMOS
+       replica fed from the mirror.
+     - startup and centre benches at fast_hot, and the bias bench printing
+       the injector's standing conductance.
+   * - R15
+     - With a 2.5 mA tail, the locking range at tt was 0.26 to 1.16 GHz
+       against 1.2 GHz.
+     - blocks
+     - The pair tail is 5 mA.
+     - lockrange bench at tt (row ``lock_range``).
+   * - R16
+     - ``rfmode=1`` lowers the frequency by 2.9% and removes the 36 GHz mode
+       that the plain model shows.
+     - margin
+     - The pair, the injectors and the buffer use the RF model.
+     - tank and startup benches, which simulate the RF model.
+   * - R17
+     - Both halves of L1 written from end to centre tap with k = +0.5 cancel
+       for the differential mode and move the resonances to 19.6 and
+       38.1 GHz.
+     - blocks
+     - Both halves are written in one sense through the centre tap.
+     - tank bench, which prints the differential inductance first, and the
+       planted fault ``opposed_inductor_halves``.
+
+3. Second reading
+=================
+
+The cases below were found by reading the plan and the specification, without
+simulation, and are entered here as they held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Only the pair, the injectors and the trim bank are to be drawn, so the
+       wiring that joins them on D, X and nbias is never drawn or extracted.
+       Twenty femtofarads of real wiring per side at D lower the frequency by
+       2.3%, and at slow_cold no code can correct it, while every row passes.
+     - blocks
+     - A drawn cell ``ilfd_core`` will contain the three cells with all of
+       their D, X and bias wiring. It goes through DRC, LVS and extraction,
+       and its extracted netlist is what ``ilfd`` instantiates for every
+       extracted row.
+     - The layout is later work. The case stands on the pending list as
+       ``core_wiring``.
+   * - S2
+     - One target count serves both the code search and the lock check. A
+       radar that starts its sweep at 24.00 GHz either fails the lock check
+       at a correctly centred code or is centred on the band edge and loses
+       lock at 24.25 GHz.
+     - blocks the logic
+     - The band-select logic takes two values: the band-centre count for the
+       code search and a separately programmed count of the present input
+       frequency for the lock check.
+     - The logic is later work. The rule is entered in its description on the
+       pending list as ``band_select``.
+   * - S3
+     - The gate-source voltage is printed but no row fails on it. A 5 mA tail
+       into 342 ohm can reach 0.9 V per side and over 1.7 V gate to source,
+       while swing, lock and start-up rows pass.
+     - margin
+     - The project's configuration holds the largest gate-source voltage of
+       every RF device to 1.65 V at every corner, locked and free-running.
+     - project rows ``gate_stress_locked`` (centre bench) and
+       ``gate_stress_free`` (startup bench).

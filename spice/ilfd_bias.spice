@@ -1,0 +1,13 @@
+* ==============================================================================
+* ilfd_bias.spice  --  tail reference at the tails' drain voltage
+* ==============================================================================
+* The replica above the diode takes its gate from vdd, as the pair and buffer
+* devices do, so the reference drain follows the tails' drains over corners and
+* DIBL cancels in the mirror. The tails are close to triode at slow_cold, where
+* a 10 mV offset between drains moves the ratio by about 2%.
+
+.subckt ilfd_bias iref nbias vdd vss
+XMC     iref    vdd     ref     vss     sg13_lv_nmos w=4.6u l=0.13u ng=2          $ 109 uA/um, between pair and buffer devices
+XMR     ref     iref    vss     vss     sg13_lv_nmos w=8u l=0.13u                 $ one reference unit
+XR1     iref    nbias   vss     rppd w=4u l=0.5u                                  $ 50 ohm, 20 ps on the charge-up
+.ends ilfd_bias

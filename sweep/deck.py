@@ -1,0 +1,117 @@
+# ==============================================================================
+# deck.py  --  build and run divider decks for command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from measure import read_waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+RUN_NS = 30.0
+
+
+class SweepError(Exception):
+    """A run of a sweep failed or gave no usable waveform."""
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    """Header, netlist and run folder that signoff passes to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SweepError(f"not run by signoff: {', '.join(missing)} unset")
+    return tuple(Path(os.environ[name]) for name in names)
+
+
+def workers():
+    """Parallel ngspice runs, one thread each, half the cores at most."""
+    return max(1, min(8, (os.cpu_count() or 2) // 2))
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def inline(path):
+    """File text with project-relative .include lines expanded in place."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not match.group(1).startswith("/"):
+            lines.append(inline(match.group(1)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def divider_deck(title, source, parameters, top="ilfd", stop_ns=RUN_NS,
+                 save="v(xdut.dp) v(xdut.dn) v(outp) v(outn) v(inp) v(inn)"):
+    """Deck of the divider in the bench fixture, writing wave.dat (vd, vo, vi)."""
+    header, netlist, _ = environment()
+    values = " ".join(f"{name}={value}" for name, value in parameters.items())
+    fixture = inline("benches/fixture.spice")
+    if top != "ilfd":
+        fixture = fixture.replace(" ilfd\n", f" {top}\n")
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        inline(f"spice/{top}.spice"),
+        f".param {values}" if values else "",
+        fixture,
+        source,
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {save}",
+        f"tran 1p {stop_ns}n 0 1p uic",
+        "let vd = v(xdut.dp) - v(xdut.dn)",
+        "let vo = v(outp) - v(outn)",
+        "let vi = v(inp) - v(inn)",
+        "wrdata wave.dat vd vo vi",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def run(name, deck):
+    """Run one deck in its own folder; return its waveform."""
+    _, _, base = environment()
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        raise SweepError(f"{folder}: ngspice failed, see run.log")
+    return read_waveform(folder / "wave.dat", columns=("vd", "vo", "vi"))
+
+
+def run_all(jobs):
+    """Run (name, deck) pairs in parallel; waveforms in the same order."""
+    with ThreadPoolExecutor(workers()) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def sine_source(amplitude="0.4472", frequency="fin"):
+    """Antiphase sine pair on sp and sn, on from time zero."""
+    return (f"Vsp sp 0 sin(0 {amplitude} {{{frequency}}} 0 0 0)\n"
+            f"Vsn sn 0 sin(0 {amplitude} {{{frequency}}} 0 0 180)")

@@ -1,0 +1,186 @@
+# ==============================================================================
+# test_measure_post.py  --  bench entry points and their output
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.post import main
+
+ROOT = Path(__file__).resolve().parent.parent
+F_IN = 24.125e9
+LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+(?:\.\d+)?)$")
+
+
+def _figures(text):
+    """Parse 'name = number' lines; every line must have that form."""
+    figures = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        assert match, f"bad output line: {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def _run(capsys, *argv):
+    status = main(list(argv))
+    output = capsys.readouterr()
+    return status, _figures(output.out), output.err
+
+
+def _divider_file(write_wrdata, path, t, swing=0.4, offset=0.0, h3_dbc=-25.0):
+    """Synthetic divider run: vi at F_IN, vd and vo at F_IN / 2 + offset."""
+    phase = 2 * np.pi * (F_IN / 2 + offset) * t + np.radians(35)
+    vd = 1.2 * (np.sin(phase) + 10 ** (h3_dbc / 20) * np.sin(3 * phase))
+    vo = swing * np.sin(phase - 0.6)
+    vi = 0.3 * np.sin(2 * np.pi * F_IN * t)
+    return write_wrdata(path, t, vd=vd, vo=vo, vi=vi)
+
+
+@pytest.fixture(scope="module")
+def t30(time_grid):
+    return time_grid(30e-9, seed=21, min_step=0.5e-12, max_step=1e-12)
+
+
+@pytest.fixture(scope="module")
+def centre_dir(tmp_path_factory, t30, write_wrdata):
+    folder = tmp_path_factory.mktemp("centre")
+    _divider_file(write_wrdata, folder / "centre.dat", t30)
+    return folder
+
+
+# ------------------------------------------------------------------------------
+# centre
+# ------------------------------------------------------------------------------
+
+def test_centre_locked(capsys, centre_dir):
+    status, figures, err = _run(capsys, "centre", "--dir", str(centre_dir))
+    assert status == 0 and err == ""
+    assert list(figures) == ["locked", "swing_mv", "h3_dbc", "f_out_ghz"]
+    assert figures["locked"] == 1
+    assert figures["swing_mv"] == pytest.approx(400.0, abs=1.0)
+    assert figures["h3_dbc"] == pytest.approx(-25.0, abs=0.5)
+    assert figures["f_out_ghz"] == pytest.approx(12.0625, abs=1e-4)
+
+
+def test_centre_unlocked(capsys, tmp_path, t30, write_wrdata):
+    _divider_file(write_wrdata, tmp_path / "centre.dat", t30, offset=50e6)
+    status, figures, _ = _run(capsys, "centre", "--dir", str(tmp_path))
+    assert status == 0
+    assert figures["locked"] == 0
+    assert figures["f_out_ghz"] == pytest.approx(12.1125, abs=1e-3)
+
+
+def test_centre_truncated(capsys, tmp_path, centre_dir):
+    data = (centre_dir / "centre.dat").read_bytes()
+    (tmp_path / "centre.dat").write_bytes(data[:len(data) // 2 + 7])
+    status, figures, err = _run(capsys, "centre", "--dir", str(tmp_path))
+    assert status == 1 and figures == {}
+    assert "truncated" in err
+
+
+def test_centre_missing_column(capsys, tmp_path, t30, write_wrdata):
+    vd = 1.2 * np.sin(np.pi * F_IN * t30)
+    vi = 0.3 * np.sin(2 * np.pi * F_IN * t30)
+    write_wrdata(tmp_path / "centre.dat", t30, vd=vd, vi=vi)
+    status, figures, err = _run(capsys, "centre", "--dir", str(tmp_path))
+    assert status == 1
+    assert set(figures) == {"locked", "h3_dbc"}
+    assert "swing_mv" in err and "f_out_ghz" in err and "'vo'" in err
+
+
+def test_centre_missing_file(capsys, tmp_path):
+    status, figures, err = _run(capsys, "centre", "--dir", str(tmp_path))
+    assert status == 1 and figures == {}
+    assert "missing file" in err
+
+
+def test_folder_required(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    status, figures, err = _run(capsys, "centre")
+    assert status == 1 and figures == {}
+    assert "SIGNOFF_DIR" in err
+
+
+def test_module_entry_point(centre_dir):
+    env = dict(os.environ, SIGNOFF_DIR=str(centre_dir))
+    done = subprocess.run([sys.executable, "-m", "measure.post", "centre"],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert list(_figures(done.stdout)) == ["locked", "swing_mv", "h3_dbc",
+                                           "f_out_ghz"]
+
+
+# ------------------------------------------------------------------------------
+# band
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [(0.35, 0.5), (0.5, 0.35)])
+def test_band_worst_swing(capsys, tmp_path, t30, write_wrdata, low, high):
+    _divider_file(write_wrdata, tmp_path / "band_low.dat", t30, swing=low)
+    _divider_file(write_wrdata, tmp_path / "band_high.dat", t30, swing=high)
+    status, figures, err = _run(capsys, "band", "--dir", str(tmp_path))
+    assert status == 0 and err == ""
+    assert figures == pytest.approx({"locked_low": 1, "locked_high": 1,
+                                     "locked_both": 1, "swing_mv": 350.0},
+                                    abs=1.0)
+
+
+@pytest.mark.parametrize("unlocked", ["low", "high"])
+def test_band_one_edge_unlocked(capsys, tmp_path, t30, write_wrdata, unlocked):
+    for edge in ("low", "high"):
+        offset = 60e6 if edge == unlocked else 0.0
+        _divider_file(write_wrdata, tmp_path / f"band_{edge}.dat", t30,
+                      offset=offset)
+    status, figures, _ = _run(capsys, "band", "--dir", str(tmp_path))
+    assert status == 0
+    assert figures[f"locked_{unlocked}"] == 0
+    assert figures["locked_low"] + figures["locked_high"] == 1
+    assert figures["locked_both"] == 0
+
+
+def test_band_missing_edge(capsys, tmp_path, t30, write_wrdata):
+    _divider_file(write_wrdata, tmp_path / "band_low.dat", t30)
+    status, figures, err = _run(capsys, "band", "--dir", str(tmp_path))
+    assert status == 1
+    assert figures == {"locked_low": 1}
+    assert "band_high.dat" in err
+
+
+# ------------------------------------------------------------------------------
+# startup
+# ------------------------------------------------------------------------------
+
+def _startup_file(write_wrdata, path, t, f):
+    tau, final = 0.3e-9, 1.5
+    t1 = tau * np.log(final / 1e-3 - 1)
+    amplitude = final / (1 + np.exp(-(t - t1) / tau))
+    vd = amplitude * np.sin(2 * np.pi * f * t)
+    write_wrdata(path, t, vd=vd, vo=0.3 * vd)
+    return t1 + tau * np.log(9.0)
+
+
+def test_startup(capsys, tmp_path, time_grid, write_wrdata):
+    t = time_grid(12e-9, seed=22, min_step=0.5e-12)
+    expected = _startup_file(write_wrdata, tmp_path / "startup.dat", t, 12.06e9)
+    status, figures, err = _run(capsys, "startup", "--dir", str(tmp_path))
+    assert status == 0 and err == ""
+    assert list(figures) == ["f_free_ghz", "startup_ns"]
+    assert figures["f_free_ghz"] == pytest.approx(12.06, abs=1e-3)
+    assert figures["startup_ns"] == pytest.approx(expected * 1e9, abs=0.02)
+
+
+@pytest.mark.parametrize("f", [14.0e9, 10.5e9])
+def test_startup_wrong_mode(capsys, tmp_path, time_grid, write_wrdata, f):
+    t = time_grid(12e-9, seed=23, min_step=0.5e-12)
+    _startup_file(write_wrdata, tmp_path / "startup.dat", t, f)
+    status, figures, err = _run(capsys, "startup", "--dir", str(tmp_path))
+    assert status == 1
+    assert figures == pytest.approx({"f_free_ghz": f / 1e9}, abs=1e-3)
+    assert "wrong mode" in err
