@@ -55,3 +55,55 @@ large-signal capacitance of the pair and the Miller factor of 1.84 on its
 gate-drain capacitance account for the shift. The fixed loading was cut by
 10% on both D and X together, which keeps f3/f1, and code 3 now runs at
 12.06 GHz.
+
+6. Third peak above three times the fundamental
+===============================================
+
+With L2 and L3 at the 186 pH of the lumped solution, the tank bench measured
+f3/f1 = 3.26 on the first cut and 3.16 after the trim bank was rebuilt. The
+pair's cross gate-drain capacitance and its gate network load D and X less at
+36 GHz than at 12 GHz, which a measurement of C_D and C_X with the other node
+grounded does not show. L2 and L3 are 212 pH, with the series resistance kept
+at Q 15, and f3/f1 now lies between 2.98 and 3.05 over every code and corner.
+
+7. Off trim switches conducting
+===============================
+
+The first trim bank tied the switch nodes to 0 V through rppd. The tank swing,
+coupled through the unit capacitors, drove those nodes about 0.5 V below
+ground and turned the off switches on at every negative peak, so the steps
+were uneven. The switch nodes of an off unit are now pulled to vdd through the
+inverted code, which keeps the switch off over the whole swing.
+
+8. Buffer tail drain below the reference
+========================================
+
+At 10 um the buffer devices ran at 250 uA/um against the pair's 104 uA/um, so
+the buffer tail drain sat 100 to 150 mV below the pair's and went into triode
+at slow_cold. One reference cannot match both tails then, and the buffer tail
+delivered 6.55 x IREF at slow_cold. The buffer devices are 20 um, near the
+pair's current density, and both tails now hold 10 x IREF within 6.6% at
+every corner. The cost is about 20 fF more on each D node, which the fixed
+loading of the trim bank gave back.
+
+9. Slow injector bias after power-up
+====================================
+
+After the first peak, the free-running amplitude fell for another 8 ns, so
+start-up took 4.0 ns at slow_cold and the amplitude had not settled by the end
+of a 12 ns run at fast_hot. Power-up couples about 0.5 V onto the NMOS
+injector's source and drain capacitors, and the 50 uA replica sink removed
+that charge through 10 kohm only slowly. Meanwhile the PMOS gate charged from
+0 V through 2 kohm and held that injector on. The NMOS replica now sinks
+200 uA and feeds the source and drain through 4 kohm, and the PMOS gate
+resistor is 1 kohm. Start-up at slow_cold fell to 3.0 ns and the amplitude
+settles within 1 ns of its peak.
+
+10. Comparison core at another frequency
+========================================
+
+The first comparison core, with L2 and L3 shorted, free-ran at 12.53 GHz
+against 12.07 GHz for the divider, so its lock at band centre started from a
+470 MHz offset and the lock-time ratio read 0.25. The retuning capacitor was
+raised from 11 fF to 35 fF across D, and the harmonic bench now prints both
+free-running frequencies beside the ratio.

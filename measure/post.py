@@ -1,9 +1,6 @@
 # ==============================================================================
 # post.py  --  bench figures from wrdata files
 # ==============================================================================
-# Usage: python3 -m measure.post {centre,band,startup} [--dir DIR]
-# DIR defaults to $SIGNOFF_DIR. Prints "name = number" lines; any failed
-# figure is left out, explained on stderr, and the exit status is 1.
 
 import argparse
 import os

@@ -12,7 +12,7 @@
 XMP     dp      gp      dn      nwell   sg13_lv_pmos w=16u l=0.13u ng=8 rfmode=1   $ carries the corner range alone
 XRW     nwell   vdd     vss     rppd w=0.5u l=40u                                  $ 20 kohm well feed
 XCP     inn     gp      cap_cmim w=14u l=14u                                       $ 300 fF, gate keeps 80% of source
-XRP     gp      pbias   vss     rppd w=0.5u l=4u                                   $ 2 kohm, 100 x cap reactance
+XRP     gp      pbias   vss     rppd w=0.5u l=2u                                   $ 1 kohm, settles in 0.3 ns
 
 * ------------------------------------------------------------------------------
 * NMOS injector
@@ -22,17 +22,19 @@ XRP     gp      pbias   vss     rppd w=0.5u l=4u                                
 XMN     sa      gn      sb      vss     sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XCSA    dp      sa      cap_cmim w=12u l=12u                                       $ 220 fF, 10 x junction cap
 XCSB    dn      sb      cap_cmim w=12u l=12u
-XRSA    sa      nshift  vss     rppd w=0.5u l=20u                                  $ 10 kohm, light tank load
-XRSB    sb      nshift  vss     rppd w=0.5u l=20u
+XRSA    sa      nshift  vss     rppd w=0.5u l=8u                                   $ 4 kohm, settles in 0.9 ns
+XRSB    sb      nshift  vss     rppd w=0.5u l=8u 
 XCN     inp     gn      cap_cmim w=10u l=10u                                       $ 150 fF, 6 x gate cap
 XRN     gn      vdd     vss     rppd w=0.5u l=4u                                   $ gate at vdd
 
 * ------------------------------------------------------------------------------
-* Threshold replicas, IREF / 10 each
+* Threshold replicas
 * ------------------------------------------------------------------------------
-XMPR    pbias   pbias   vdd     vdd     sg13_lv_pmos w=20u l=0.13u ng=2            $ 2.5 uA/um, near threshold
-XMPS    pbias   nbias   vss     vss     sg13_lv_nmos w=0.8u l=0.13u                $ a tenth of a unit
-XMNR    vdd     vdd     nshift  vss     sg13_lv_nmos w=10u l=0.13u ng=2            $ 5 uA/um, near threshold
-XMNS    nshift  nbias   vss     vss     sg13_lv_nmos w=0.8u l=0.13u
+* Sink 200 uA from the NMOS replica. Power-up couples about 0.5 V onto the
+* source and drain caps, and a 50 uA sink took over 8 ns to remove it.
+XMPR    pbias   pbias   vdd     vdd     sg13_lv_pmos w=40u l=0.13u ng=4            $ 2.5 uA/um, near threshold
+XMPS    pbias   nbias   vss     vss     sg13_lv_nmos w=1.6u l=0.13u                $ IREF / 5
+XMNR    vdd     vdd     nshift  vss     sg13_lv_nmos w=40u l=0.13u ng=8            $ 5 uA/um, near threshold
+XMNS    nshift  nbias   vss     vss     sg13_lv_nmos w=3.2u l=0.13u                $ 2 x IREF / 5
 
 .ends ilfd_inj

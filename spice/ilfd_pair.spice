@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Pair
 * ------------------------------------------------------------------------------
-XM1     dp      xn      tail    vss     sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1  $ gm/Id near 6 at 2.5 mA
+XM1     dp      xn      tail    vss     sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1  $ gm 13 mS at 2.5 mA, X budget takes Cgs
 XM2     dn      xp      tail    vss     sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
 
 * ------------------------------------------------------------------------------

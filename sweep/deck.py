@@ -5,10 +5,11 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from measure import read_waveform
+from measure import MeasureError, read_waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -115,3 +116,19 @@ def sine_source(amplitude="0.4472", frequency="fin"):
     """Antiphase sine pair on sp and sn, on from time zero."""
     return (f"Vsp sp 0 sin(0 {amplitude} {{{frequency}}} 0 0 0)\n"
             f"Vsn sn 0 sin(0 {amplitude} {{{frequency}}} 0 0 180)")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def report(bench, compute):
+    """Print compute()'s (name, value) pairs as figures; 1 on a failed run."""
+    try:
+        figures = compute()
+    except (SweepError, MeasureError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

@@ -4,29 +4,21 @@
 
 import sys
 
-from measure import MeasureError
-
-from .deck import SweepError
+from .deck import SweepError, report
 from .locktime import worst_lock_time
 
 
-def main():
-    try:
-        harmonic, _, free_harmonic = worst_lock_time("ilfd")
-        conventional, _, free_conventional = worst_lock_time("ilfd_conv")
-    except (SweepError, MeasureError) as error:
-        print(f"harmonic: {error}", file=sys.stderr)
-        return 1
+def figures():
+    harmonic, _, free_harmonic = worst_lock_time("ilfd")
+    conventional, _, free_conventional = worst_lock_time("ilfd_conv")
     if conventional <= 0:
-        print("harmonic: conventional core locked at the edge", file=sys.stderr)
-        return 1
-    print(f"f_free_ghz_harmonic = {free_harmonic / 1e9:.4f}")
-    print(f"f_free_ghz_conventional = {free_conventional / 1e9:.4f}")
-    print(f"lock_ns_harmonic = {harmonic * 1e9:.4f}")
-    print(f"lock_ns_conventional = {conventional * 1e9:.4f}")
-    print(f"lock_ratio = {harmonic / conventional:.4f}")
-    return 0
+        raise SweepError("conventional core locked at the edge, no ratio")
+    return [("f_free_ghz_harmonic", free_harmonic / 1e9),
+            ("f_free_ghz_conventional", free_conventional / 1e9),
+            ("lock_ns_harmonic", harmonic * 1e9),
+            ("lock_ns_conventional", conventional * 1e9),
+            ("lock_ratio", harmonic / conventional)]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("harmonic", figures))

@@ -4,9 +4,10 @@
 
 import sys
 
-from measure import MeasureError, lock_test
+from measure import lock_test
 
-from .deck import SweepError, divider_deck, run_all, sine_source, workers
+from .deck import (SweepError, divider_deck, report, run_all, sine_source,
+                   workers)
 
 CENTRE_GHZ = 24.125
 COARSE_GHZ = 0.2
@@ -103,17 +104,14 @@ def lock_range(top="ilfd"):
     return low_in, high_in, high_in - low_in
 
 
+def figures(top):
+    low, high, width = lock_range(top)
+    return [("low_ghz", low), ("high_ghz", high), ("range_ghz", width)]
+
+
 def main():
     top = sys.argv[1] if len(sys.argv) > 1 else "ilfd"
-    try:
-        low, high, width = lock_range(top)
-    except (SweepError, MeasureError) as error:
-        print(f"lockrange: {error}", file=sys.stderr)
-        return 1
-    print(f"low_ghz = {low:.4f}")
-    print(f"high_ghz = {high:.4f}")
-    print(f"range_ghz = {width:.4f}")
-    return 0
+    return report("lockrange", lambda: figures(top))
 
 
 if __name__ == "__main__":

@@ -6,10 +6,9 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, lock_time, mean_frequency, relative_phase,
-                     rising_crossings)
+from measure import lock_time, mean_frequency, relative_phase, rising_crossings
 
-from .deck import SweepError, divider_deck, run, run_all
+from .deck import SweepError, divider_deck, report, run, run_all
 
 FIN_GHZ = 24.125
 EDGE_NS = 12.0
@@ -92,13 +91,7 @@ def worst_lock_time(top="ilfd"):
 
 def main():
     top = sys.argv[1] if len(sys.argv) > 1 else "ilfd"
-    try:
-        worst, _, _ = worst_lock_time(top)
-    except (SweepError, MeasureError) as error:
-        print(f"locktime: {error}", file=sys.stderr)
-        return 1
-    print(f"lock_ns = {worst * 1e9:.4f}")
-    return 0
+    return report("locktime", lambda: [("lock_ns", worst_lock_time(top)[0] * 1e9)])
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@
 
 import sys
 
-from measure import MeasureError, mean_frequency
+from measure import mean_frequency
 
-from .deck import SweepError, divider_deck, inline, run_all
+from .deck import SweepError, divider_deck, inline, report, run_all
 
 TARGET_GHZ = 24.125 / 2
 STOP_NS = 12.0
@@ -22,23 +22,18 @@ def code_deck(code):
     return deck.replace(held, f".param code  = {code}")
 
 
-def main():
+def figures():
     if ".param code  = {code_held}" not in inline("benches/fixture.spice"):
-        print("trim: fixture has no held-code line", file=sys.stderr)
-        return 1
-    try:
-        waves = run_all([(f"code{code}", code_deck(code)) for code in CODES])
-        frequencies = [mean_frequency(wave.time, wave["vd"], span=4e-9) / 1e9 for wave in waves]
-    except (SweepError, MeasureError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for code, frequency in zip(CODES, frequencies):
-        print(f"f_code{code}_ghz = {frequency:.4f}")
+        raise SweepError("fixture has no held-code line")
+    waves = run_all([(f"code{code}", code_deck(code)) for code in CODES])
+    frequencies = [mean_frequency(wave.time, wave["vd"], span=4e-9) / 1e9
+                   for wave in waves]
     best = min(CODES, key=lambda code: abs(frequencies[code] - TARGET_GHZ))
-    print(f"best_code = {best}")
-    print(f"residual_pct = {100 * (frequencies[best] / TARGET_GHZ - 1):.3f}")
-    return 0
+    return ([(f"f_code{code}_ghz", frequency)
+             for code, frequency in zip(CODES, frequencies)]
+            + [("best_code", best),
+               ("residual_pct", 100 * (frequencies[best] / TARGET_GHZ - 1))])
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("trim", figures))
