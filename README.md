@@ -37,7 +37,52 @@ order.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of the schematic netlists
+(every block as transistors, estimated wire loads, no layout yet), made by
+`.ci/run` on a clean clone. Its row table is recorded in
+`runs/signoff_schematic.md` and every printed bench figure in
+`runs/bench_figures_schematic.md`. The held trim codes are 3 (tt), 1
+(slow_cold) and 5 (fast_hot), from the sweep in `runs/trim.log`.
+
+The rows of the specification measure as follows on the schematic.
+
+| Row                        | Limit      | tt       | slow_cold | fast_hot | Bench     |
+|----------------------------|------------|----------|-----------|----------|-----------|
+| Lock at 24.125 GHz         | locked     | locked   | locked    | locked   | centre    |
+| Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked   | band      |
+| Locking range, fixed code  | >= 1.2 GHz | 3.10 GHz | -         | -        | lockrange |
+| Buffer swing, worse edge   | >= 300 mV  | 495 mV   | 556 mV    | 452 mV   | band      |
+| Lock time, worst of seven  | <= 5 ns    | 0.21 ns  | 0.15 ns   | 0.27 ns  | locktime  |
+| Start-up to 90%            | <= 5 ns    | (3.76 ns)| 3.01 ns   | (5.00 ns)| startup   |
+| Mismatch, both edges       | >= 9 of 10 | -        | 10 of 10  | -        | band      |
+| Power, locked              | <= 18 mW   | 13.3 mW  | (12.4 mW) | (14.9 mW)| centre    |
+| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.72 (missed) | - | - | harmonic |
+
+Figures in parentheses are printed at corners where the specification sets no
+row. The locking range runs from 22.43 to 25.53 GHz at code 3. With one
+injector removed it is 2.08 GHz (PMOS alone) and 2.15 GHz (NMOS alone), from
+`runs/injectors.log` (schematic, tt).
+
+The project's own rows hold the checks that the plan adds, on the same run.
+
+| Row                                  | Limit        | Worst     | Corner    |
+|--------------------------------------|--------------|-----------|-----------|
+| Gate-source voltage, locked          | <= 1.65 V    | 1.45 V    | fast_hot  |
+| Gate-source voltage, free-running    | <= 1.65 V    | 1.17 V    | slow_cold |
+| Free-running start frequency         | 12.06 GHz +-10% | 12.04 to 12.09 GHz | all |
+| L1 differential inductance           | 0.57 to 0.63 nH | 0.600 nH | all      |
+| f3/f1 over the eight codes           | 2.90 to 3.10 | 2.98 to 3.06 | all    |
+| Loop gain at the 36 GHz peak         | < 0          | -0.55     | fast_hot  |
+| C_D over its bound                   | <= 0.8       | 0.73      | fast_hot  |
+| Tail mirror error                    | <= 10%       | 6.6%      | slow_cold |
+
+At tt the tank bench puts the peaks of the differential drain impedance at
+12.37 GHz (303 ohm) and 37.3 GHz (169 ohm), f3/f1 = 3.02, with a loop gain of
+1.51 at the fundamental and -0.59 at the third harmonic. The third harmonic
+of the locked drain voltage lies at -18.6 dBc.
+
+The envelope model, the band-select logic, the layout and the datasheet are
+not built yet. They stand on `signoff/pending`, which CI prints.
 
 ## 3. Use
 
