@@ -1,33 +1,9 @@
 * bias  --  tail currents and injector bias at each corner
 .include spice/ilfd.spice
-.include trim/held_codes.spice
-.param bit0 = {code_held - 2*floor(code_held/2)}
-.param bit1 = {floor(code_held/2) - 2*floor(code_held/4)}
-.param bit2 = {floor(code_held/4)}
+.include benches/fixture.spice
 
-* ------------------------------------------------------------------------------
-* Supply, reference and code
-* ------------------------------------------------------------------------------
-* The operating point takes the dc values. The transient starts from zero with
-* uic and follows the ramps.
-Vdd     vdd     0       dc {vdd} pwl(0 0 100p {vdd})
-Iref    vdd     iref    dc 500u  pwl(0 0 100p 500u)
-Vc0     code0   0       {vdd*bit0}
-Vc1     code1   0       {vdd*bit1}
-Vc2     code2   0       {vdd*bit2}
-
-* ------------------------------------------------------------------------------
-* Divider, idle input and CML load
-* ------------------------------------------------------------------------------
-Rsp     inp     0       50
-Rsn     inn     0       50
-Xdut    inp inn outp outn code0 code1 code2 iref vdd 0 ilfd
-XRlp    outp    vdd     0       rppd w=5u l=1.5u                $ 100 ohm
-XRln    outn    vdd     0       rppd w=5u l=1.5u
-XClp    outp    vdd     cparasitic c=30f
-XCln    outn    vdd     cparasitic c=30f
-
-.ic v(xdut.dp)=1m
+Vsp     sp      0       0
+Vsn     sn      0       0
 
 .control
 set num_threads=1

@@ -1,25 +1,12 @@
 * tank  --  harmonic tank impedance over trim codes
 .include spice/ilfd.spice
-.include trim/held_codes.spice
-.param bit0 = {code_held - 2*floor(code_held/2)}
-.param bit1 = {floor(code_held/2) - 2*floor(code_held/4)}
-.param bit2 = {floor(code_held/4)}
+.include benches/fixture.spice
 
 * ------------------------------------------------------------------------------
-* Divider at its operating point
+* Divider at its operating point, input idle
 * ------------------------------------------------------------------------------
-Vdd     vdd     0       {vdd}
-Iref    vdd     iref    500u
-Vc0     code0   0       {vdd*bit0}
-Vc1     code1   0       {vdd*bit1}
-Vc2     code2   0       {vdd*bit2}
-Rsp     inp     0       50
-Rsn     inn     0       50
-Xdut    inp inn outp outn code0 code1 code2 iref vdd 0 ilfd
-XRlp    outp    vdd     0       rppd w=5u l=1.5u
-XRln    outn    vdd     0       rppd w=5u l=1.5u
-XClp    outp    vdd     cparasitic c=30f
-XCln    outn    vdd     cparasitic c=30f
+Vsp     sp      0       0
+Vsn     sn      0       0
 
 * ------------------------------------------------------------------------------
 * Test currents

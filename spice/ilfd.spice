@@ -21,9 +21,9 @@ Xbias   iref nbias vdd vss                             ilfd_bias
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-XCWdp   dp      vss     cparasitic c=5f
+XCWdp   dp      vss     cparasitic c=5f                 $ pair to injectors and trim
 XCWdn   dn      vss     cparasitic c=5f
-XCWxp   xp      vss     cparasitic c=5f
+XCWxp   xp      vss     cparasitic c=5f                 $ pair gates to trim
 XCWxn   xn      vss     cparasitic c=5f
 XCWb    nbias   vss     cparasitic c=20f                $ bias line across core
 

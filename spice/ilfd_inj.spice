@@ -19,7 +19,7 @@ XRP     gp      pbias   vss     rppd w=0.5u l=2u                                
 * ------------------------------------------------------------------------------
 * Couple source and drain to the tank through cap_cmim and bias them one
 * threshold below the gate. At vdd they would leave no overdrive.
-XMN     sa      gn      sb      vss     sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XMN     sa      gn      sb      vss     sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1    $ about the PMOS conductance
 XCSA    dp      sa      cap_cmim w=12u l=12u                                       $ 220 fF, 10 x junction cap
 XCSB    dn      sb      cap_cmim w=12u l=12u
 XRSA    sa      nshift  vss     rppd w=0.5u l=8u                                   $ 4 kohm, settles in 0.9 ns
