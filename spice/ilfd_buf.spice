@@ -7,7 +7,7 @@
 * slow_cold. Each side loads D with about 38 fF and 0.7 mS at 12 GHz.
 
 .subckt ilfd_buf dp dn outp outn nbias vss
-XM1     outn    dp      tail    vss     sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1  $ 125 uA/um balanced, tail drain 40 mV under the pair's
-XM2     outp    dn      tail    vss     sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM1     outn    dp      tail    vss     sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1   $ 125 uA/um balanced, tail drain 40 mV under the pair's
+XM2     outp    dn      tail    vss     sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
 XM3     tail    nbias   vss     vss     sg13_lv_nmos w=80u l=0.13u ng=10           $ 10 reference units
 .ends ilfd_buf

@@ -8,25 +8,16 @@
 .subckt ilfd_conv inp inn outp outn code0 code1 code2 iref vdd vss
 
 * ------------------------------------------------------------------------------
-* Core
+* Core and tank
 * ------------------------------------------------------------------------------
-Xpair   dp dn dp dn nbias vss                          ilfd_pair
-Xinj    inp inn dp dn nbias vdd vss                    ilfd_inj
-Xtrim   dp dn dp dn code0 code1 code2 vdd vss          ilfd_trim
-Xtank   dp dn dp dn vdd                                ilfd_tank
-XCR     dp      dn      cap_cmim w=4.8u l=4.8u                      $ same free-running frequency as ilfd
+Xcore   inp inn dp dn dp dn code0 code1 code2 nbias vdd vss    ilfd_core
+Xtank   dp dn dp dn vdd                                        ilfd_tank
+XCR     dp      dn      cap_cmim w=4.8u l=4.8u                  $ same free-running frequency as ilfd
 
 * ------------------------------------------------------------------------------
 * Output and bias
 * ------------------------------------------------------------------------------
-Xbuf    dp dn outp outn nbias vss                      ilfd_buf
-Xbias   iref nbias vdd vss                             ilfd_bias
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-XCWdp   dp      vss     cparasitic c=10f                            $ D and X wiring
-XCWdn   dn      vss     cparasitic c=10f
-XCWb    nbias   vss     cparasitic c=20f                            $ bias line across core
+Xbuf    dp dn outp outn nbias vss                              ilfd_buf
+Xbias   iref nbias vdd vss                                     ilfd_bias
 
 .ends ilfd_conv

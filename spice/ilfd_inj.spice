@@ -2,7 +2,7 @@
 * ilfd_inj.spice  --  direct-injection NMOS and PMOS across the tank
 * ==============================================================================
 
-.subckt ilfd_inj inp inn dp dn nbias vdd vss
+.subckt ilfd_inj inp inn dp dn nbias vdd vss gp gn sa sb nwell pbias nshift
 
 * ------------------------------------------------------------------------------
 * PMOS injector
@@ -32,9 +32,9 @@ XRN     gn      vdd     vss     rppd w=0.5u l=4u                                
 * ------------------------------------------------------------------------------
 * Sink 200 uA from the NMOS replica. Power-up couples about 0.5 V onto the
 * source and drain caps, and a 50 uA sink took over 8 ns to remove it.
-XMPR    pbias   pbias   vdd     vdd     sg13_lv_pmos w=40u l=0.13u ng=4            $ 2.5 uA/um, near threshold
+XMPR    pbias   pbias   vdd     vdd     sg13_lv_pmos w=120u l=0.13u ng=12          $ 0.83 uA/um, below threshold
 XMPS    pbias   nbias   vss     vss     sg13_lv_nmos w=1.6u l=0.13u                $ IREF / 5
-XMNR    vdd     vdd     nshift  vss     sg13_lv_nmos w=40u l=0.13u ng=8            $ 5 uA/um, near threshold
+XMNR    vdd     vdd     nshift  vss     sg13_lv_nmos w=120u l=0.13u ng=24          $ 1.7 uA/um, below threshold
 XMNS    nshift  nbias   vss     vss     sg13_lv_nmos w=3.2u l=0.13u                $ 2 x IREF / 5
 
 .ends ilfd_inj

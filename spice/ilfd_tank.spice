@@ -23,10 +23,10 @@ K1      L1p     L1n     0.5
 * Raised from the lumped solution of 186 pH. The pair's cross gate-drain cap
 * and gate network load D and X less at 36 GHz than at 12 GHz, which put the
 * third peak at 3.16 times the first.
-L2      dp      l2_r    212p                    $ f3/f1 = 3.01 with device loading
-R2      l2_r    xp      3.214                   $ Q 15 at 36.19 GHz
-L3      dn      l3_r    212p
-R3      l3_r    xn      3.214
+L2      dp      l2_r    219p                    $ f3/f1 = 3.00 with device loading
+R2      l2_r    xp      3.320                   $ Q 15 at 36.19 GHz
+L3      dn      l3_r    219p
+R3      l3_r    xn      3.320
 
 * ------------------------------------------------------------------------------
 * Lead loads

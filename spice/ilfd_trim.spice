@@ -10,15 +10,15 @@
 * Fixed loading
 * ------------------------------------------------------------------------------
 * Differential caps: C across the pair is 2 C per side in the half circuit.
-XCFD    dp      dn      cap_cmim w=2.87u l=2.87u                                $ code 3 at 12.06 GHz
-XCFX    xp      xn      cap_cmim w=7.01u l=7.01u                                $ fills C_X
+XCFD    dp      dn      cap_cmim w=1.885u l=1.885u                                $ code 3 at 12.06 GHz
+XCFX    xp      xn      cap_cmim w=7.313u l=7.313u                                $ fills C_X
 
 * ------------------------------------------------------------------------------
 * Switch bias
 * ------------------------------------------------------------------------------
 * Switch nodes of an off unit are pulled to vdd through the inverted code. At
 * 0 V they would swing half a volt below ground and turn the switch on.
-XIP0    cb0     code0   vdd     vdd     sg13_lv_pmos w=1u l=0.13u               $ static, drives rppd only
+XIP0    cb0     code0   vdd     vdd     sg13_lv_pmos w=1u l=0.13u               $ static, drives rhigh only
 XIN0    cb0     code0   vss     vss     sg13_lv_nmos w=0.5u l=0.13u
 XIP1    cb1     code1   vdd     vdd     sg13_lv_pmos w=1u l=0.13u
 XIN1    cb1     code1   vss     vss     sg13_lv_nmos w=0.5u l=0.13u
@@ -48,11 +48,11 @@ XU2d    dp      dn      xp      xn      code2   cb2     vss     ilfd_trim_unit
 XCDP    dp      sdp     cap_cmim w=2.3u l=2.3u                                  $ 8.3 fF, 4.2 fF step per side
 XCDN    dn      sdn     cap_cmim w=2.3u l=2.3u
 XSD     sdp     code    sdn     vss     sg13_lv_nmos w=12u l=0.13u ng=4         $ 1.4 um per fF of unit
-XRDP    sdp     codeb   vss     rppd w=0.5u l=40u                               $ 20 kohm, 15 x off reactance
-XRDN    sdn     codeb   vss     rppd w=0.5u l=40u
+XRDP    sdp     codeb   vss     rhigh w=0.5u l=8.3u                             $ 27 kohm (20.5 at res_bcs): an off unit loads the tank by 1/R
+XRDN    sdn     codeb   vss     rhigh w=0.5u l=8.3u
 XCXP    xp      sxp     cap_cmim w=3.8u l=3.8u                                  $ 22 fF, 2.67 x the D cap
 XCXN    xn      sxn     cap_cmim w=3.8u l=3.8u
 XSX     sxp     code    sxn     vss     sg13_lv_nmos w=32u l=0.13u ng=10        $ 1.4 um per fF of unit
-XRXP    sxp     codeb   vss     rppd w=0.5u l=40u
-XRXN    sxn     codeb   vss     rppd w=0.5u l=40u
+XRXP    sxp     codeb   vss     rhigh w=0.5u l=8.3u
+XRXN    sxn     codeb   vss     rhigh w=0.5u l=8.3u
 .ends ilfd_trim_unit
