@@ -1,4 +1,4 @@
-* bias  --  tail currents and injector bias at each corner
+* bias  --  tail currents and bias nodes at each corner
 .include spice/ilfd.spice
 .include benches/fixture.spice
 
@@ -11,30 +11,34 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
+* Read the pair's current as the DC current of L1 and the buffer's as that of
+* its load, so that no device is probed by name: extraction renumbers them.
 op
-let reference_current    = 500u
-let pair_tail_ratio      = @n.xdut.xpair.xm3.nsg13_lv_nmos[ids] / reference_current
-let buffer_tail_ratio    = @n.xdut.xbuf.xm3.nsg13_lv_nmos[ids] / reference_current
-let nbias_v              = v(xdut.nbias)
-let tail_drain_v         = v(xdut.xpair.tail)
-let buffer_drain_v       = v(xdut.xbuf.tail)
-let reference_drain_v    = v(xdut.xbias.ref)
-let pmos_injector_gds_ms = 1000 * @n.xdut.xinj.xmp.nsg13_lv_pmos[gds]
-let nmos_injector_gds_ms = 1000 * @n.xdut.xinj.xmn.nsg13_lv_nmos[gds]
-let nbias_settled        = 0.9 * v(xdut.nbias)
+let reference_current = 500u
+let pair_current      = i(l.xdut.xtank.l1n) - i(l.xdut.xtank.l1p)
+let buffer_current    = i(vload)
+let pair_tail_ratio   = pair_current / reference_current
+let buffer_tail_ratio = buffer_current / reference_current
+let nbias_v           = v(xdut.nbias)
+let tail_drain_v      = v(xdut.xcore.tail)
+let buffer_drain_v    = v(xdut.xbuf.tail)
+let reference_drain_v = v(xdut.xbias.ref)
+let pmos_bias_v       = v(xdut.xcore.pbias)
+let nmos_shift_v      = v(xdut.xcore.nshift)
+let nbias_settled     = 0.9 * v(xdut.nbias)
 
 * ------------------------------------------------------------------------------
 * Free-running start
 * ------------------------------------------------------------------------------
-* The tail currents are averaged over the last nanosecond, because the
-* oscillator reaches full swing only after about 6.3 ns at fast_hot. The drain
-* amplitude over the same window shows that it runs.
-save v(xdut.nbias) v(xdut.dp) v(xdut.dn) @n.xdut.xpair.xm3.nsg13_lv_nmos[ids] @n.xdut.xbuf.xm3.nsg13_lv_nmos[ids]
+* Average the tail currents over the last nanosecond, once the oscillator runs
+* at full swing. The drain amplitude over the same window shows that it runs.
+save v(xdut.nbias) v(xdut.dp) v(xdut.dn) l.xdut.xtank.l1n#branch l.xdut.xtank.l1p#branch vload#branch
 tran 1p 8n 0 1p uic
 let drain_difference = v(xdut.dp) - v(xdut.dn)
-meas tran pair_tail_mean     avg @n.xdut.xpair.xm3.nsg13_lv_nmos[ids] from=7n to=8n
-meas tran buffer_tail_mean   avg @n.xdut.xbuf.xm3.nsg13_lv_nmos[ids]  from=7n to=8n
-meas tran drain_peak_to_peak pp  drain_difference                    from=7n to=8n
+let pair_running     = i(l.xdut.xtank.l1n) - i(l.xdut.xtank.l1p)
+meas tran pair_tail_mean     avg pair_running     from=7n to=8n
+meas tran buffer_tail_mean   avg i(vload)         from=7n to=8n
+meas tran drain_peak_to_peak pp  drain_difference from=7n to=8n
 meas tran nbias_rise         when v(xdut.nbias)=op1.nbias_settled rise=1
 
 * ------------------------------------------------------------------------------
@@ -43,11 +47,11 @@ meas tran nbias_rise         when v(xdut.nbias)=op1.nbias_settled rise=1
 let pair_tail_ratio_running   = pair_tail_mean / op1.reference_current
 let buffer_tail_ratio_running = buffer_tail_mean / op1.reference_current
 let ratios    = vector(4)
-let ratios[0] = op1.pair_tail_ratio
-let ratios[1] = op1.buffer_tail_ratio
-let ratios[2] = pair_tail_ratio_running
-let ratios[3] = buffer_tail_ratio_running
-let mirror_error_pct  = 10 * vecmax(abs(ratios - 10))
+let ratios[0] = op1.pair_tail_ratio / 15
+let ratios[1] = op1.buffer_tail_ratio / 10
+let ratios[2] = pair_tail_ratio_running / 15
+let ratios[3] = buffer_tail_ratio_running / 10
+let mirror_error_pct  = 100 * vecmax(abs(ratios - 1))
 let nbias_rise_ns     = 1e9 * nbias_rise
 let drain_amplitude_v = drain_peak_to_peak / 2
 
@@ -58,8 +62,8 @@ echo "nbias_v = $&nbias_v"
 echo "tail_drain_v = $&tail_drain_v"
 echo "buffer_drain_v = $&buffer_drain_v"
 echo "reference_drain_v = $&reference_drain_v"
-echo "pmos_injector_gds_ms = $&pmos_injector_gds_ms"
-echo "nmos_injector_gds_ms = $&nmos_injector_gds_ms"
+echo "pmos_bias_v = $&pmos_bias_v"
+echo "nmos_shift_v = $&nmos_shift_v"
 setplot tran1
 echo "pair_tail_ratio_running = $&pair_tail_ratio_running"
 echo "buffer_tail_ratio_running = $&buffer_tail_ratio_running"

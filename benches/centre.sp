@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd)
-save v(xdut.xpair.tail) v(xdut.xbuf.tail) v(xdut.xinj.gp) v(xdut.xinj.gn) v(xdut.xinj.sa) v(xdut.xinj.sb) v(xdut.xinj.nwell)
+save v(xdut.xcore.tail) v(xdut.xbuf.tail) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.nwell)
 tran 1p 30n 0 1p uic
 
 * locked power

@@ -33,8 +33,9 @@ Xdut    inp inn outp outn code0 code1 code2 iref vdd 0 ilfd
 * ------------------------------------------------------------------------------
 * Next CML stage
 * ------------------------------------------------------------------------------
-XRlp    outp    vdd     0       rppd w=5u l=1.5u                $ 100 ohm
-XRln    outn    vdd     0       rppd w=5u l=1.5u
+Vload   vdd     load    dc 0                            $ buffer tail current
+XRlp    outp    load    0       rppd w=5u l=1.5u                $ 100 ohm
+XRln    outn    load    0       rppd w=5u l=1.5u
 XClp    outp    vdd     cparasitic c=30f                $ next stage input
 XCln    outn    vdd     cparasitic c=30f
 

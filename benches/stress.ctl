@@ -2,15 +2,15 @@
 .control
 
 * pair
-let gs_pair = max(vecmax(abs(v(xdut.xn) - v(xdut.xpair.tail))), vecmax(abs(v(xdut.xp) - v(xdut.xpair.tail))))
+let gs_pair = max(vecmax(abs(v(xdut.xn) - v(xdut.xcore.tail))), vecmax(abs(v(xdut.xp) - v(xdut.xcore.tail))))
 let gd_pair = max(vecmax(abs(v(xdut.xn) - v(xdut.dp))), vecmax(abs(v(xdut.xp) - v(xdut.dn))))
-let ds_pair = max(vecmax(abs(v(xdut.dp) - v(xdut.xpair.tail))), vecmax(abs(v(xdut.dn) - v(xdut.xpair.tail))))
+let ds_pair = max(vecmax(abs(v(xdut.dp) - v(xdut.xcore.tail))), vecmax(abs(v(xdut.dn) - v(xdut.xcore.tail))))
 
 * injectors, source and drain interchange
-let g_pmos  = max(vecmax(abs(v(xdut.xinj.gp) - v(xdut.dp))), vecmax(abs(v(xdut.xinj.gp) - v(xdut.dn))))
+let g_pmos  = max(vecmax(abs(v(xdut.xcore.gp) - v(xdut.dp))), vecmax(abs(v(xdut.xcore.gp) - v(xdut.dn))))
 let d_pmos  = vecmax(abs(v(xdut.dp) - v(xdut.dn)))
-let g_nmos  = max(vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.sa))), vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.sb))))
-let d_nmos  = vecmax(abs(v(xdut.xinj.sa) - v(xdut.xinj.sb)))
+let g_nmos  = max(vecmax(abs(v(xdut.xcore.gn) - v(xdut.xcore.sa))), vecmax(abs(v(xdut.xcore.gn) - v(xdut.xcore.sb))))
+let d_nmos  = vecmax(abs(v(xdut.xcore.sa) - v(xdut.xcore.sb)))
 
 * buffer
 let gs_buf  = max(vecmax(abs(v(xdut.dp) - v(xdut.xbuf.tail))), vecmax(abs(v(xdut.dn) - v(xdut.xbuf.tail))))
@@ -25,8 +25,8 @@ echo "stress_v = $&stress_v"
 
 * PMOS injector well
 * Estimate the well current from the drop across its nominal 20.6 kohm feed.
-let well_forward_v = max(vecmax(v(xdut.dp) - v(xdut.xinj.nwell)), vecmax(v(xdut.dn) - v(xdut.xinj.nwell)))
-let well_current   = mean(v(xdut.xinj.nwell) - v(vdd)) / 20.6e3
+let well_forward_v = max(vecmax(v(xdut.dp) - v(xdut.xcore.nwell)), vecmax(v(xdut.dn) - v(xdut.xcore.nwell)))
+let well_current   = mean(v(xdut.xcore.nwell) - v(vdd)) / 20.6e3
 let well_current_ua = 1e6 * well_current
 echo "well_forward_v = $&well_forward_v"
 echo "well_current_ua = $&well_current_ua"

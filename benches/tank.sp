@@ -58,11 +58,12 @@ foreach code -1 0 1 2 3 4 5 6 7
     set tag = ""
   end
 
-* Two-port at D and X. Only the pair is non-reciprocal, so Y_XD - Y_DX is its
-* drive from X; the rest of its operating-point gm (at 2 GHz, quasi-static) is
-* taken as driven from D. Removing both leaves the passive tank with every
-* device load, and the loop gain is their return ratio through it. Impedances
-* are differential, twice the half circuit.
+* Two-port at D and X. The pair, whose gates sit on X, is the only
+* non-reciprocal element between them, so Y_XD - Y_DX is its drive from X.
+* Removing it leaves the passive tank with every device load, and the loop
+* gain is the pair's return ratio through it. No device is probed, because
+* extraction renumbers them. Impedances are differential, twice the half
+* circuit.
   alter @id[acmag] = 1
   alter @ix[acmag] = 0
   ac lin 4201 2g 44g
@@ -77,8 +78,7 @@ foreach code -1 0 1 2 3 4 5 6 7
   let vd1 = {$drive_d}.vd
   let vx1 = {$drive_d}.vx
 
-* pair drive from X and from D
-  let gm = @n.xdut.xpair.xm1.nsg13_lv_nmos[gm]
+* pair drive from X
   let det = vd1*vx2 - vd2*vx1
   let ydd = vx2/det
   let ydx = -vd2/det
@@ -86,17 +86,17 @@ foreach code -1 0 1 2 3 4 5 6 7
   let yxx = vd1/det
   let gx = yxd - ydx
   let gx_lf = real(gx[0])
-  let gd = gm/2 - gx_lf
 
 * passive tank and loop gain
-  let ypdd = ydd + gd
+  let ypdd = ydd
   let detp = ypdd*yxx - yxd*yxd
   let zpdd = yxx/detp
   let zpxd = -yxd/detp
   let zmag = mag(zpdd)
   let ratio_xd = real(zpxd/zpdd)
-  let loop = real(gx*zpxd + gd*zpdd)
-  let gmz = gm/2*zmag
+  let loop = real(gx*zpxd)
+  let gmz = gx_lf*zmag
+  let g_tank = real(1/zpdd)
 
 * peaks
   let freq = real(frequency)
@@ -113,6 +113,7 @@ foreach code -1 0 1 2 3 4 5 6 7
   let ratio_xd_12 = mean(ratio_xd*at1) / mean(at1)
   let ratio_xd_36 = mean(ratio_xd*at3) / mean(at3)
   let gmz_36 = mean(gmz*at3) / mean(at3)
+  let g_tank_ms = 1000 * mean(g_tank*at1) / mean(at1)
 
 * C_D per side is the D shunt of the passive pi. It counts the pair's cross
 * gate-drain cap twice, so the bound check is pessimistic.
@@ -123,7 +124,6 @@ foreach code -1 0 1 2 3 4 5 6 7
   let f1_ghz = f1/1e9
   let f3_ghz = f3/1e9
   let f3_over_f1 = f3/f1
-  let gm_ms = gm*1000
   let gx_ms = gx_lf*1000
 
   if $code < 0
@@ -134,8 +134,8 @@ foreach code -1 0 1 2 3 4 5 6 7
     echo "z3_ohm = $&z3"
     echo "c_d_ff = $&c_d_ff"
     echo "c_d_over_bound = $&c_d_bound"
-    echo "pair_gm_ms = $&gm_ms"
     echo "pair_gm_from_x_ms = $&gx_ms"
+    echo "g_tank_ms = $&g_tank_ms"
     echo "ratio_xd_12 = $&ratio_xd_12"
     echo "ratio_xd_36 = $&ratio_xd_36"
     echo "gm_zd_36 = $&gmz_36"
@@ -159,5 +159,7 @@ end
 
 echo "f3_over_f1_min = $ratio_min"
 echo "f3_over_f1_max = $ratio_max"
+let f3_over_f1_error = max(abs($ratio_min - 3), abs($ratio_max - 3))
+echo "f3_over_f1_error = $&f3_over_f1_error"
 .endc
 .end

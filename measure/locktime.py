@@ -16,10 +16,12 @@ MIN_CROSSINGS = 10
 
 def lock_time(t, v_out, v_in, t_edge, band_deg=BAND_DEG, final_span=FINAL_SPAN,
               hold=HOLD, min_crossings=MIN_CROSSINGS):
-    """Seconds from t_edge to the last crossing with psi over band_deg from final.
+    """Seconds from t_edge to the moment psi last leaves band_deg from final.
 
     Final psi is the mean of the unwrapped psi over the last final_span of the
-    data; SettleError if psi has not stayed in band for hold at the end.
+    data. psi is known at output crossings only, so the moment is interpolated
+    linearly between the last crossing out of band and the next one.
+    SettleError if psi has not stayed in band for hold at the end.
     """
     t, v_out, v_in = check_signal(t, v_out, v_in)
     t_edge = float(t_edge)
@@ -42,8 +44,16 @@ def lock_time(t, v_out, v_in, t_edge, band_deg=BAND_DEG, final_span=FINAL_SPAN,
     final = track.psi_deg[last].mean()
 
     # last crossing out of band
-    away = np.nonzero(np.abs(track.psi_deg - final) > band_deg)[0]
-    settled = track.times[away[-1]] if away.size else t_edge
+    error = np.abs(track.psi_deg - final)
+    away = np.nonzero(error > band_deg)[0]
+    if away.size == 0:
+        settled = t_edge
+    elif away[-1] + 1 < error.size:
+        last = away[-1]
+        share = (error[last] - band_deg) / (error[last] - error[last + 1])
+        settled = track.times[last] + share * (track.times[last + 1] - track.times[last])
+    else:
+        settled = track.times[-1]
     held = track.times[-1] - settled
     if held < hold:
         raise SettleError(

@@ -109,7 +109,7 @@ def band(report, folder):
 
 
 def startup_bench(report, folder):
-    """f_free_ghz and startup_ns from startup.dat; startup_ns only in the right mode."""
+    """f_free_ghz, startup_ns (only in the right mode) and free_swing_mv from startup.dat."""
     path = os.path.join(folder, "startup.dat")
     wave = report.attempt(
         "startup.dat", lambda: read_waveform(path, (), MIN_ROWS))
@@ -131,6 +131,9 @@ def startup_bench(report, folder):
     result = report.attempt("startup_ns", lambda: startup(t, wave["vd"]))
     if result is not None:
         report.figure("startup_ns", result.startup_time * 1e9, 4)
+    level = report.attempt("free_swing_mv", lambda: swing(t, wave["vo"]))
+    if level is not None:
+        report.figure("free_swing_mv", level * 1e3, 2)
 
 
 BENCHES = {"centre": centre, "band": band, "startup": startup_bench}

@@ -10,6 +10,7 @@ from measure import SettleError, WindowError, lock_time
 F_IN = 24.125e9
 T_OUT = 2 / F_IN
 EDGE = 10e-9
+TOLERANCE = 0.05 * T_OUT
 
 
 def _settling(t, start_error, tau, final, edge=EDGE):
@@ -18,6 +19,17 @@ def _settling(t, start_error, tau, final, edge=EDGE):
     psi = final + start_error * np.exp(-np.clip(t - edge, 0, None) / tau)
     v_out = 1.2 * np.sin(np.pi * F_IN * t + np.radians(psi))
     return v_out, v_in
+
+
+def _expected(start_error, tau, band=5.0, stop=20e-9, span=2e-9):
+    """Time after the edge at which |psi - final estimate| falls to band.
+
+    The final estimate is the mean psi over the last span, which still holds
+    a little of the decay.
+    """
+    late = np.exp(-(stop - span - EDGE) / tau) - np.exp(-(stop - EDGE) / tau)
+    bias = start_error * tau / span * late
+    return tau * np.log(abs(start_error) / (band + np.sign(start_error) * bias))
 
 
 @pytest.fixture(scope="module")
@@ -37,25 +49,30 @@ def t(time_grid):
     (300.0, 0.6e-9, 45.0),    # more than one stable state away
 ])
 def test_exponential_settling(t, start_error, tau, final):
-    expected = tau * np.log(abs(start_error) / 5.0)
     measured = lock_time(t, *_settling(t, start_error, tau, final), EDGE)
-    # last crossing out of band lies within one output period before
-    assert expected - T_OUT - 1e-12 <= measured <= expected + 1e-12
+    assert measured == pytest.approx(_expected(start_error, tau), abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("periods", [20.25, 20.5, 20.75])
+def test_sub_period(t, periods):
+    # band left a fraction of an output period after a crossing
+    tau = periods * T_OUT / np.log(90.0 / 5.0)
+    measured = lock_time(t, *_settling(t, 90.0, tau, 30.0), EDGE)
+    assert measured == pytest.approx(periods * T_OUT, abs=TOLERANCE)
 
 
 def test_band_argument(t):
     signals = _settling(t, 90.0, 1.0e-9, 30.0)
     measured = lock_time(t, *signals, EDGE, band_deg=1.0)
-    expected = 1.0e-9 * np.log(90.0)
-    assert expected - T_OUT - 1e-12 <= measured <= expected + 1e-12
+    assert measured == pytest.approx(_expected(90.0, 1.0e-9, band=1.0),
+                                     abs=TOLERANCE)
 
 
 def test_moved_to_other_state(t):
     # settles 180 degrees from where it was before the edge
     v_out, v_in = _settling(t, 180.0, 0.7e-9, 10.0)
-    expected = 0.7e-9 * np.log(36.0)
     measured = lock_time(t, v_out, v_in, EDGE)
-    assert expected - T_OUT - 1e-12 <= measured <= expected + 1e-12
+    assert measured == pytest.approx(_expected(180.0, 0.7e-9), abs=TOLERANCE)
 
 
 def test_abrupt_jump_between_states(t):
@@ -63,8 +80,10 @@ def test_abrupt_jump_between_states(t):
     v_in = np.where(t >= EDGE, 0.3 * np.sin(2 * np.pi * F_IN * t), 0.0)
     jump = np.pi * np.clip((t - 168.1 * T_OUT) / 8e-12, 0, 1)
     v_out = np.sin(np.pi * F_IN * t + jump)
+    # psi is seen only at crossings, so the step lies between the 168th and
+    # 169th output crossings
     measured = lock_time(t, v_out, v_in, EDGE)
-    assert measured == pytest.approx(168 * T_OUT - EDGE, abs=1e-12)
+    assert 168 * T_OUT - EDGE < measured < 169 * T_OUT - EDGE
 
 
 def test_locked_from_start(t):

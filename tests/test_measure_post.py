@@ -157,12 +157,12 @@ def test_band_missing_edge(capsys, tmp_path, t30, write_wrdata):
 # startup
 # ------------------------------------------------------------------------------
 
-def _startup_file(write_wrdata, path, t, f):
+def _startup_file(write_wrdata, path, t, f, output_share=0.3):
     tau, final = 0.3e-9, 1.5
     t1 = tau * np.log(final / 1e-3 - 1)
     amplitude = final / (1 + np.exp(-(t - t1) / tau))
     vd = amplitude * np.sin(2 * np.pi * f * t)
-    write_wrdata(path, t, vd=vd, vo=0.3 * vd)
+    write_wrdata(path, t, vd=vd, vo=output_share * vd)
     return t1 + tau * np.log(9.0)
 
 
@@ -171,9 +171,30 @@ def test_startup(capsys, tmp_path, time_grid, write_wrdata):
     expected = _startup_file(write_wrdata, tmp_path / "startup.dat", t, 12.06e9)
     status, figures, err = _run(capsys, "startup", "--dir", str(tmp_path))
     assert status == 0 and err == ""
-    assert list(figures) == ["f_free_ghz", "startup_ns"]
+    assert list(figures) == ["f_free_ghz", "startup_ns", "free_swing_mv"]
     assert figures["f_free_ghz"] == pytest.approx(12.06, abs=1e-3)
     assert figures["startup_ns"] == pytest.approx(expected * 1e9, abs=0.02)
+    assert figures["free_swing_mv"] == pytest.approx(450.0, abs=2.0)
+
+
+@pytest.mark.parametrize("share, expected_mv", [(0.15, 225.0), (0.4, 600.0)])
+def test_startup_free_swing(capsys, tmp_path, time_grid, write_wrdata, share,
+                            expected_mv):
+    t = time_grid(12e-9, seed=25, min_step=0.5e-12)
+    _startup_file(write_wrdata, tmp_path / "startup.dat", t, 12.06e9, share)
+    status, figures, err = _run(capsys, "startup", "--dir", str(tmp_path))
+    assert status == 0 and err == ""
+    assert figures["free_swing_mv"] == pytest.approx(expected_mv, abs=2.0)
+
+
+def test_startup_missing_output(capsys, tmp_path, time_grid, write_wrdata):
+    t = time_grid(12e-9, seed=26, min_step=0.5e-12)
+    vd = 1.5 * np.sin(2 * np.pi * 12.06e9 * t) * np.minimum(t / 3e-9, 1.0)
+    write_wrdata(tmp_path / "startup.dat", t, vd=vd)
+    status, figures, err = _run(capsys, "startup", "--dir", str(tmp_path))
+    assert status == 1
+    assert "free_swing_mv" not in figures
+    assert "free_swing_mv" in err and "'vo'" in err
 
 
 @pytest.mark.parametrize("f", [14.0e9, 10.5e9])
