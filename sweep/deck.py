@@ -34,8 +34,8 @@ def environment():
 
 
 def workers():
-    """Parallel ngspice runs, one thread each, half the cores at most."""
-    return max(1, min(8, (os.cpu_count() or 2) // 2))
+    """Parallel ngspice runs, one thread each, one a core up to eight."""
+    return max(1, min(8, os.cpu_count() or 1))
 
 
 # ------------------------------------------------------------------------------

@@ -5,12 +5,13 @@
 import sys
 
 from .deck import SweepError, report
-from .locktime import worst_lock_time
+from .locktime import worst_lock_times
 
 
 def figures():
-    harmonic, _, free_harmonic = worst_lock_time("ilfd")
-    conventional, _, free_conventional = worst_lock_time("ilfd_conv")
+    results = worst_lock_times(("ilfd", "ilfd_conv"))
+    harmonic, _, free_harmonic = results["ilfd"]
+    conventional, _, free_conventional = results["ilfd_conv"]
     if conventional <= 0:
         raise SweepError("conventional core locked at the edge, no ratio")
     return [("f_free_ghz_harmonic", free_harmonic / 1e9),

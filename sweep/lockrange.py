@@ -6,12 +6,13 @@ import sys
 
 from measure import lock_test
 
-from .deck import (SweepError, divider_deck, report, run_all, sine_source,
-                   workers)
+from .deck import SweepError, divider_deck, report, run_all, sine_source
 
 CENTRE_GHZ = 24.125
-COARSE_GHZ = 0.2
-BISECTIONS = 4
+COARSE_GHZ = 0.25
+COARSE_POINTS = 16
+SPLITS = 3
+REFINEMENTS = 2
 REACH_GHZ = 4.0
 
 
@@ -33,16 +34,15 @@ def locked_at(frequencies, tag, top="ilfd"):
 # ------------------------------------------------------------------------------
 # Coarse grid
 # ------------------------------------------------------------------------------
-# Step outwards from band centre in batches until both edges are bracketed.
-# The range is the run of locked points that holds the centre, or the longest
-# run when the centre itself does not lock.
+# Run the whole coarse grid at once, so that one round brackets both edges of
+# a range of up to 3.5 GHz. The range is the run of locked points that holds
+# the centre, or the longest run when the centre itself does not lock. A run
+# that reaches the end of the grid extends it on that side.
 
 def coarse(top="ilfd"):
     """Sorted coarse frequencies and verdicts that bracket both edges."""
     grid = {}
-    batch = max(workers(), 4)
-    low_step, high_step = -(batch // 2), batch - batch // 2 - 1
-    steps = list(range(low_step, high_step + 1))
+    steps = list(range(-(COARSE_POINTS // 2), COARSE_POINTS - COARSE_POINTS // 2))
     while True:
         frequencies = [CENTRE_GHZ + step * COARSE_GHZ for step in steps]
         for frequency, verdict in zip(frequencies,
@@ -53,14 +53,15 @@ def coarse(top="ilfd"):
         if span is None:
             raise SweepError("no coarse point locks")
         first, last = span
+        lowest, highest = min(grid_steps(grid)), max(grid_steps(grid))
         steps = []
         if first == 0:
-            steps += [min(s for s in grid_steps(grid)) - 1 - k for k in range(batch // 2)]
+            steps += [lowest - 1 - k for k in range(SPLITS)]
         if last == len(ordered) - 1:
-            steps += [max(s for s in grid_steps(grid)) + 1 + k for k in range(batch // 2)]
+            steps += [highest + 1 + k for k in range(SPLITS)]
         if not steps:
             return ordered, [grid[f] for f in ordered], span
-        if abs(min(steps)) * COARSE_GHZ > REACH_GHZ or max(steps) * COARSE_GHZ > REACH_GHZ:
+        if max(abs(step) for step in steps) * COARSE_GHZ > REACH_GHZ:
             raise SweepError(f"lock extends beyond +-{REACH_GHZ} GHz of centre")
 
 
@@ -88,20 +89,40 @@ def locked_span(frequencies, verdicts):
 
 
 # ------------------------------------------------------------------------------
-# Bisection, both edges at once
+# Refinement, both edges at once
 # ------------------------------------------------------------------------------
+
+def split(inside, outside, splits=SPLITS):
+    """Points that cut the bracket from inside to outside into equal parts."""
+    return [inside + (outside - inside) * k / splits for k in range(1, splits)]
+
+
+def narrow(inside, outside, points, verdicts):
+    """New (inside, outside) bracket after running points between them.
+
+    The edge stays continuous with the range: walking out from inside, the
+    first point that fails to lock is the new outside, and the locked point
+    before it the new inside.
+    """
+    order = sorted(zip(points, verdicts), key=lambda pair: abs(pair[0] - inside))
+    for point, verdict in order:
+        if not verdict:
+            return inside, point
+        inside = point
+    return inside, outside
+
 
 def lock_range(top="ilfd"):
     """Low edge, high edge and width (GHz) of the continuous locking range."""
-    frequencies, verdicts, (first, last) = coarse(top)
-    low_in, low_out = frequencies[first], frequencies[first - 1]
-    high_in, high_out = frequencies[last], frequencies[last + 1]
-    for step in range(BISECTIONS):
-        low_mid, high_mid = (low_in + low_out) / 2, (high_in + high_out) / 2
-        low_locked, high_locked = locked_at([low_mid, high_mid], f"bisect{step}", top)
-        low_in, low_out = (low_mid, low_out) if low_locked else (low_in, low_mid)
-        high_in, high_out = (high_mid, high_out) if high_locked else (high_in, high_mid)
-    return low_in, high_in, high_in - low_in
+    frequencies, _, (first, last) = coarse(top)
+    low = (frequencies[first], frequencies[first - 1])
+    high = (frequencies[last], frequencies[last + 1])
+    for round_index in range(REFINEMENTS):
+        low_points, high_points = split(*low), split(*high)
+        verdicts = locked_at(low_points + high_points, f"refine{round_index}", top)
+        low = narrow(*low, low_points, verdicts[:len(low_points)])
+        high = narrow(*high, high_points, verdicts[len(low_points):])
+    return low[0], high[0], high[0] - low[0]
 
 
 def figures(top):

@@ -8,12 +8,12 @@ import numpy as np
 
 from measure import lock_time, mean_frequency, relative_phase, rising_crossings
 
-from .deck import SweepError, divider_deck, report, run, run_all
+from .deck import SweepError, divider_deck, report, run_all
 
 FIN_GHZ = 24.125
 EDGE_NS = 12.0
 RAMP_PS = 20.0
-STOP_NS = 26.0
+STOP_NS = 20.0
 ERRORS_DEG = (0, 10, 20, 30, 40, 50, 60)
 
 
@@ -75,23 +75,31 @@ def free_frequency(wave):
     return mean_frequency(wave.time, wave["vd"], start=edge - 4e-9, stop=edge)
 
 
-def worst_lock_time(top="ilfd"):
-    """Worst lock time (s) over the seven start phases, each one, and f_free (Hz)."""
-    reference = run(f"{top}_reference", deck("reference", 0.0, top))
-    phases = start_phases(reference)
-    jobs = [(f"{top}_error{error:02d}", deck(f"error {error} deg", phase, top))
-            for error, phase in zip(ERRORS_DEG, phases)]
-    times = []
-    for error, wave in zip(ERRORS_DEG, run_all(jobs)):
+def worst_lock_times(tops=("ilfd",)):
+    """Worst lock time (s), each one, and f_free (Hz) for each top cell.
+
+    The reference runs of every top go together, then every start phase of
+    every top, so that the chain is two runs long.
+    """
+    references = run_all([(f"{top}_reference", deck("reference", 0.0, top))
+                          for top in tops])
+    jobs, owners = [], []
+    for top, reference in zip(tops, references):
+        for error, phase in zip(ERRORS_DEG, start_phases(reference)):
+            jobs.append((f"{top}_error{error:02d}", deck(f"error {error} deg", phase, top)))
+            owners.append((top, error))
+    times = {top: [] for top in tops}
+    for (top, error), wave in zip(owners, run_all(jobs)):
         seconds = lock_time(wave.time, wave["vd"], wave["vi"], EDGE_NS * 1e-9)
         print(f"# {top} start error {error:2d} deg: lock {seconds * 1e9:.3f} ns")
-        times.append(seconds)
-    return max(times), times, free_frequency(reference)
+        times[top].append(seconds)
+    return {top: (max(times[top]), times[top], free_frequency(reference))
+            for top, reference in zip(tops, references)}
 
 
 def main():
     top = sys.argv[1] if len(sys.argv) > 1 else "ilfd"
-    return report("locktime", lambda: [("lock_ns", worst_lock_time(top)[0] * 1e9)])
+    return report("locktime", lambda: [("lock_ns", worst_lock_times((top,))[top][0] * 1e9)])
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import pytest
 
 from measure import Waveform, relative_phase
 from sweep import locktime
-from sweep.lockrange import locked_span
+from sweep.lockrange import locked_span, narrow, split
 
 # ------------------------------------------------------------------------------
 # Locked run selection
@@ -36,6 +36,28 @@ def test_span_longest_when_centre_unlocked_both_orders():
 
 def test_span_none_when_nothing_locks():
     assert locked_span(GRID, [False] * len(GRID)) is None
+
+
+# ------------------------------------------------------------------------------
+# Edge refinement
+# ------------------------------------------------------------------------------
+
+def test_split_both_directions():
+    assert split(25.0, 25.25, 4) == pytest.approx([25.0625, 25.125, 25.1875])
+    assert split(22.5, 22.25, 4) == pytest.approx([22.4375, 22.375, 22.3125])
+    assert split(25.0, 25.3, 3) == pytest.approx([25.1, 25.2])
+
+
+@pytest.mark.parametrize("inside, outside, points, verdicts, expected", [
+    (25.0, 25.25, [25.0625, 25.125, 25.1875], [True, True, False], (25.125, 25.1875)),
+    (25.0, 25.25, [25.0625, 25.125, 25.1875], [False, True, True], (25.0, 25.0625)),
+    (25.0, 25.25, [25.0625, 25.125, 25.1875], [True, True, True], (25.1875, 25.25)),
+    (22.5, 22.25, [22.4375, 22.375, 22.3125], [True, False, False], (22.4375, 22.375)),
+    (22.5, 22.25, [22.3125, 22.375, 22.4375], [False, False, True], (22.4375, 22.375)),
+    (22.5, 22.25, [22.4375, 22.375, 22.3125], [True, False, True], (22.4375, 22.375)),
+])
+def test_narrow(inside, outside, points, verdicts, expected):
+    assert narrow(inside, outside, points, verdicts) == pytest.approx(expected)
 
 
 # ------------------------------------------------------------------------------
