@@ -1,0 +1,50 @@
+# ==============================================================================
+# test_wiring.py  --  wiring capacitance sums of the drawn core
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from merge_fingers import NetlistError  # noqa: E402
+from wiring import capacitors, figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "extraction" / "wiring.spice"
+
+# Sums worked out by hand in the case's header.
+EXPECTED = {"wiring_dp_ff": 12.5, "wiring_dn_ff": 10.25, "wiring_xp_ff": 15.25,
+            "wiring_xn_ff": 20.5, "wiring_nbias_ff": 3.0, "wiring_d_x_ff": 0.75,
+            "wiring_d_ff": 12.5, "wiring_x_ff": 20.5}
+
+
+def test_known_sums():
+    rows = dict(figures(capacitors(CASE.read_text())))
+    assert rows == pytest.approx(EXPECTED)
+
+
+def test_other_cells_ignored():
+    caps = capacitors(CASE.read_text())
+    assert ("dp", "vss") in caps and caps[("dp", "vss")] == pytest.approx(10e-15)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(NetlistError):
+        capacitors(".subckt other a b\nC1 a b 1f\n.ends other\n")
+
+
+def test_no_capacitor_fails():
+    with pytest.raises(NetlistError):
+        capacitors(".subckt ilfd_core dp dn\nX0 dp dn x vss sg13_lv_nmos w=1u\n.ends\n")
+
+
+def test_command_prints_and_fails():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), str(CASE)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "wiring_d_x_ff = 0.750" in done.stdout
+    missing = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), "/nonexistent"],
+                             capture_output=True, text=True)
+    assert missing.returncode != 0 and "=" not in missing.stdout
