@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 Xcore   inp inn dp dn dp dn code0 code1 code2 nbias vdd vss    ilfd_core
 Xtank   dp dn dp dn vdd                                        ilfd_tank
-XCR     dp      dn      cap_cmim w=4.8u l=4.8u                  $ same free-running frequency as ilfd
+XCR     dp      dn      cap_cmim w=4.5u l=4.5u                  $ same free-running frequency as ilfd
 
 * ------------------------------------------------------------------------------
 * Output and bias

@@ -10,8 +10,8 @@
 * Fixed loading
 * ------------------------------------------------------------------------------
 * Differential caps: C across the pair is 2 C per side in the half circuit.
-XCFD    dp      dn      cap_cmim w=1.885u l=1.885u                                $ code 3 at 12.06 GHz
-XCFX    xp      xn      cap_cmim w=7.313u l=7.313u                                $ fills C_X
+* D has none: its extracted wiring, 45 fF per side, took the fixed cap's place.
+XCFX    xp      xn      cap_cmim w=6.82u l=6.82u                                  $ code 3 at 12.06 GHz
 
 * ------------------------------------------------------------------------------
 * Switch bias

@@ -1,7 +1,7 @@
 * ==============================================================================
 * held_codes.spice  --  trim code held at each corner
 * ==============================================================================
-* Codes from the free-running sweep of the schematic over all eight codes
+* Codes from the free-running sweep of the extracted core over all eight codes
 * (make trim, record in runs/trim.log). The code whose frequency lies nearest
 * 12.0625 GHz is held.
 .param code_tt        = 3
