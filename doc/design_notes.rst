@@ -107,3 +107,70 @@ against 12.07 GHz for the divider, so its lock at band centre started from a
 470 MHz offset and the lock-time ratio read 0.25. The retuning capacitor was
 raised from 11 fF to 35 fF across D, and the harmonic bench now prints both
 free-running frequencies beside the ratio.
+
+11. Loop gain half the plan's
+=============================
+
+The second review measured a small-signal loop gain at the fundamental of
+1.51, 1.53 and 1.42 (tt, slow_cold, fast_hot) on the tank bench, against the
+plan's 2.5, and start-up took 5.00 ns at fast_hot. The injectors stood at
+their threshold and loaded the tank with their standing conductance, and the
+pair ran 24 um per side from a 10 x IREF tail. The injector replicas now
+bias their devices below threshold (the NMOS replica is 120 um at 1.7 uA/um),
+the pair is 30 um per side from a 15 x IREF tail, and the buffer tail keeps
+its own ratio. The schematic then read 2.44, 2.55 and 2.26, with start-up
+between 1.5 and 2.0 ns, at 16.9 mW; the locking range paid for it, as the
+review allowed.
+
+12. Tail mirror error grew with the tail
+========================================
+
+With the tail at 15 x IREF its drain swings further between rest and running,
+and the reference replica, sized for the old tail, sat outside that range:
+the mirror error rose past 10% at slow_cold. The replica XMC is 5 um with two
+fingers, so that its drain lies between the tails' drains at rest and
+running, and the error is 6.4% at slow_cold on the schematic.
+
+13. Four pair fingers carried too much current a strip
+======================================================
+
+The first drawn pair had four fingers of 7.5 um per side, so at 3.75 mA a
+side each drain strip carried about 1.9 mA. The pair now has eight fingers of
+3.75 um, 0.94 mA a strip, with the strips stacked to Metal4 and Metal5. The
+extra junction and finger metal cost about 5% of the loop gain on the
+schematic.
+
+14. Extracted netlist five times slower
+=======================================
+
+Magic writes each finger of a drawn multi-finger device as its own
+transistor. A centre run of that netlist took about five times the 114 s of
+the same run with the fingers joined, which would have put CI far past
+30 minutes. `scripts/merge_fingers.py` joins parallel fingers back into one
+device with ng fingers, summing widths, areas and perimeters and keeping
+every wiring capacitor; `make extract` runs it after Magic, and both
+configurations simulate the joined netlist. Its tests hold a known case.
+
+15. Fixed D cap and L1 against the extracted core
+=================================================
+
+The first sign-off of the drawn core read f3/f1 = 2.89 over every code and
+f1 = 11.61 GHz at code 3 (AC, tt), below the 2.90 limit: the drawn wiring put
+45 fF on each D node and 30 to 34 fF on each X node. With L1 kept at 0.6 nH,
+restoring f1 left C_D at 0.79 to 0.80 of its bound, with no margin at the
+corners. The fixed D cap XCFD is gone, since the wiring took its place, L1 is
+192 pH a half (0.576 nH differential), XCFX is 6.82 um and L2 and L3 are
+194 pH. The tank bench of the drawn core's configuration now reads f3/f1
+within 0.014 of 3 over every code and corner, C_D at 0.75 of its bound at
+worst (fast_hot) and a loop gain of 2.45, 2.52 and 2.28.
+
+16. Wiring over its budget
+==========================
+
+The extracted core carries 45.4 fF on dp against a budget of 15 fF, 34.3 fF on
+xn against 20 fF, and 2.0 fF from D to X against 1 fF (runs/wiring.txt). The
+largest parts on dp are 16.0 fF to vss, 9.6 fF to the pair's tail between its
+stacked drain and source strips, and 7.3 fF to the vdd shield beside the
+TopMetal2 bus. The tank was solved again around the drawn wiring (note 15),
+so the rows that the budgets protect are met; the budgets themselves stay on
+the pending list.

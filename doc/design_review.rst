@@ -190,8 +190,9 @@ simulation, and are entered here as they held for the plan.
        their D, X and bias wiring. It goes through DRC, LVS and extraction,
        and its extracted netlist is what ``ilfd`` instantiates for every
        extracted row.
-     - The layout is later work. The case stands on the pending list as
-       ``core_wiring``.
+     - ``signoff/core.toml``: DRC, LVS and extraction of ``ilfd_core``, whose
+       extracted netlist every row of ``signoff/ilfd.toml`` simulates; its
+       wiring bench prints the wiring on D and X.
    * - S2
      - One target count serves both the code search and the lock check. A
        radar that starts its sweep at 24.00 GHz either fails the lock check
@@ -212,3 +213,83 @@ simulation, and are entered here as they held for the plan.
        every RF device to 1.65 V at every corner, locked and free-running.
      - project rows ``gate_stress_locked`` (centre bench) and
        ``gate_stress_free`` (startup bench).
+
+4. Second review
+================
+
+The second review read the first cut's schematic results and its plan for the
+layout. Its cases, with the fix adopted and the test or run that covers each,
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The small-signal loop gain at the fundamental is 1.51, 1.53 and 1.42
+       (tt, slow_cold, fast_hot) against the plan's 2.5; start-up takes
+       5.00 ns at fast_hot, and the free-running amplitude is half the
+       locked one.
+     - blocks
+     - Injectors biased below threshold, a 30 um pair on a 15 x IREF tail
+       (design notes 11 and 15).
+     - project rows ``loop_gain`` (tank bench, at least 2.0) and
+       ``startup_corners`` (startup bench, within 5 ns) at every corner on
+       the extracted core; ``make crossings``.
+   * - R19
+     - The band-select logic counts the free-running output, whose swing is
+       18% above 300 mV at fast_hot before extraction.
+     - margin
+     - The stronger pair of R18 raises the free-running swing.
+     - project row ``free_swing`` (startup bench, at least 300 mV) at every
+       corner.
+   * - R20
+     - The lock time is read at output crossings only, in steps of one
+       output period.
+     - margin
+     - The moment at which the phase error last leaves the 5 degree band is
+       interpolated between crossings.
+     - measurement tests with a sub-period known answer
+       (``tests/test_measure_locktime.py``); locktime and harmonic benches.
+   * - R21
+     - Capacitance from D to X sits across L2 and moves the third peak three
+       times as much as the same capacitance to ground.
+     - blocks
+     - A vdd shield on TopMetal2 between each D bus and its X bus; L2 and L3
+       solved again on the extracted core.
+     - row ``third_peak`` of ``signoff/core.toml`` on the extracted core at
+       three corners; the wiring bench prints D to X (2.0 fF against a
+       1 fF budget, on the pending list as ``core_wiring_budget``).
+   * - R22
+     - An envelope model that adds the two injectors linearly overstates
+       the locking range by about a third.
+     - blocks the model row
+     - The driven injectors' mean conductance enters the amplitude equation.
+     - The model is later work; it stands on the pending list.
+   * - R23
+     - A model centred on the AC peak sits about two codes high.
+     - blocks the model's sweep
+     - The model takes w1 per code from the free-running transient.
+     - The model is later work; it stands on the pending list.
+   * - R24
+     - One counting window cannot tell a locked divider from one that
+       free-runs within 0.1% of the input.
+     - blocks the logic's purpose
+     - Sixteen windows are accumulated and compared with 16 times the input
+       count.
+     - The logic is later work; the rule is entered in ``band_select`` on
+       the pending list.
+   * - R25
+     - Extraction renumbers devices, so device probes read nothing, and a
+       failed measurement kept an old value.
+     - blocks rows
+     - Benches probe labelled nets only; the pair's current is the DC
+       current of L1; the loop gain comes from the two-port at D and X; every
+       measurement is checked.
+     - tank, bias, centre and startup benches on the extracted core at every
+       corner in ``signoff/ilfd.toml``.

@@ -37,60 +37,81 @@ order.
 
 ## 2. Results
 
-Every figure below comes from one `signoff run` of the schematic netlists
-(every block as transistors, estimated wire loads, no layout yet), made by
-`.ci/run` on a clean clone. Its row table is recorded in
-`runs/signoff_schematic.md` and every printed bench figure in
-`runs/bench_figures_schematic.md`. The held trim codes are 3 (tt), 1
-(slow_cold) and 5 (fast_hot), from the sweep in `runs/trim.log`.
+Every figure below comes from one `signoff run signoff/ilfd.toml` of the
+extracted core: `ilfd_core` is Magic's extraction of `build/gds/ilfd_core.gds`
+with capacitance only and its fingers joined
+(`build/extracted/ilfd_core.merged.spice`, made by `make extract`), and the
+tank, buffer and bias around it are schematic with their estimated loads.
+signoff marks these rows "on the schematic" because those three cells have
+no layout. The row table is recorded in `runs/signoff_extracted.md` and every
+printed bench figure in `runs/bench_figures_extracted.md`. The held trim codes
+are 3 (tt), 1 (slow_cold) and 5 (fast_hot), from the sweep of the extracted
+core in `runs/trim.log`.
 
-The rows of the specification measure as follows on the schematic.
+The rows of the specification measure as follows on the extracted core.
 
-| Row                        | Limit      | tt       | slow_cold | fast_hot | Bench     |
-|----------------------------|------------|----------|-----------|----------|-----------|
-| Lock at 24.125 GHz         | locked     | locked   | locked    | locked   | centre    |
-| Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked   | band      |
-| Locking range, fixed code  | >= 1.2 GHz | 3.10 GHz | -         | -        | lockrange |
-| Buffer swing, worse edge   | >= 300 mV  | 495 mV   | 556 mV    | 452 mV   | band      |
-| Lock time, worst of seven  | <= 5 ns    | 0.21 ns  | 0.15 ns   | 0.27 ns  | locktime  |
-| Start-up to 90%            | <= 5 ns    | (3.76 ns)| 3.01 ns   | (5.00 ns)| startup   |
-| Mismatch, both edges       | >= 9 of 10 | -        | 10 of 10  | -        | band      |
-| Power, locked              | <= 18 mW   | 13.3 mW  | (12.4 mW) | (14.9 mW)| centre    |
-| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.72 (missed) | - | - | harmonic |
+| Row                        | Limit      | tt       | slow_cold | fast_hot  | Bench     |
+|----------------------------|------------|----------|-----------|-----------|-----------|
+| Lock at 24.125 GHz         | locked     | locked   | locked    | locked    | centre    |
+| Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked    | band      |
+| Locking range, fixed code  | >= 1.2 GHz | 2.97 GHz | -         | -         | lockrange |
+| Buffer swing, worse edge   | >= 300 mV  | 516 mV   | 582 mV    | 476 mV    | band      |
+| Lock time, worst of seven  | <= 5 ns    | 0.31 ns  | 0.31 ns   | 0.33 ns   | locktime  |
+| Start-up to 90%            | <= 5 ns    | (1.87 ns)| 1.65 ns   | (2.27 ns) | startup   |
+| Mismatch, both edges       | >= 9 of 10 | -        | 10 of 10  | -         | band      |
+| Power, locked              | <= 18 mW   | 16.4 mW  | (15.2 mW) | (18.3 mW) | centre    |
+| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.69 (missed) | - | - | harmonic |
 
 Figures in parentheses are printed at corners where the specification sets no
-row. The locking range runs from 22.43 to 25.53 GHz at code 3. With one
-injector removed it is 2.08 GHz (PMOS alone) and 2.15 GHz (NMOS alone), from
-`runs/injectors.log` (schematic, tt).
+row; the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
+specification does not judge it. The locking range runs from 22.71 to
+25.68 GHz at code 3.
 
-The project's own rows hold the checks that the plan adds, on the same run.
+The project's own rows hold the checks that the plan and its reviews add, on
+the same run.
 
 | Row                                  | Limit        | Worst     | Corner    |
 |--------------------------------------|--------------|-----------|-----------|
-| Gate-source voltage, locked          | <= 1.65 V    | 1.45 V    | fast_hot  |
-| Gate-source voltage, free-running    | <= 1.65 V    | 1.17 V    | slow_cold |
-| Free-running start frequency         | 12.06 GHz +-10% | 12.04 to 12.09 GHz | all |
-| L1 differential inductance           | 0.57 to 0.63 nH | 0.600 nH | all      |
-| f3/f1 over the eight codes           | 2.90 to 3.10 | 2.98 to 3.06 | all    |
-| Loop gain at the 36 GHz peak         | < 0          | -0.55     | fast_hot  |
-| C_D over its bound                   | <= 0.8       | 0.73      | fast_hot  |
-| Tail mirror error                    | <= 10%       | 6.6%      | slow_cold |
+| Loop gain at the fundamental         | >= 2.0       | 2.28      | fast_hot  |
+| Start-up to 90%, every corner        | <= 5 ns      | 2.27 ns   | fast_hot  |
+| Free-running output swing            | >= 300 mV    | 455 mV    | fast_hot  |
+| Gate-source voltage, locked          | <= 1.65 V    | 1.42 V    | fast_hot  |
+| Gate-source voltage, free-running    | <= 1.65 V    | 1.29 V    | slow_cold |
+| Free-running start frequency         | 12.06 GHz +-10% | 12.05 to 12.11 GHz | all |
+| L1 differential inductance           | 0.57 to 0.63 nH | 0.576 nH | all      |
+| f3/f1 over the eight codes           | 2.90 to 3.10 | 2.995 to 3.014 | all  |
+| Loop gain at the 36 GHz peak         | < 0          | -0.92     | fast_hot  |
+| C_D over its bound                   | <= 0.8       | 0.75      | fast_hot  |
+| Tail mirror error                    | <= 10%       | 6.9%      | slow_cold |
 
-At tt the tank bench puts the peaks of the differential drain impedance at
-12.37 GHz (303 ohm) and 37.3 GHz (169 ohm), f3/f1 = 3.02, with a loop gain of
-1.51 at the fundamental and -0.59 at the third harmonic. The third harmonic
-of the locked drain voltage lies at -18.6 dBc.
+The loop gain at the fundamental is 2.45 (tt), 2.52 (slow_cold) and 2.28
+(fast_hot), and start-up takes 1.87, 1.65 and 2.27 ns. At tt the tank bench
+puts the peaks of the differential drain impedance at 12.29 GHz (352 ohm) and
+36.9 GHz (180 ohm), and the third harmonic of the locked drain voltage lies at
+-26.8 dBc. The loop gain at tt stays short of the plan's 2.5.
 
-The envelope model, the band-select logic, the layout and the datasheet are
-not built yet. They stand on `signoff/pending`, which CI prints.
+The drawn core (`doc/images/ilfd_core.png`, made by `make picture`) is
+23,000 um2. Its sign-off, `signoff run signoff/core.toml`, checks DRC, LVS and
+extraction at three corners and holds f3/f1 over the codes of the extracted
+core within 0.014 of 3. Its wiring bench prints Magic's wiring capacitance:
+45.4 fF on dp, 43.0 fF on dn, 29.5 fF on xp, 34.3 fF on xn and 2.0 fF from D
+to X (`runs/wiring.txt`), above the plan's budgets of 15, 20 and 1 fF. The
+tank was solved again around that wiring, and the budgets stay on
+`signoff/pending`.
+
+![Drawn core](doc/images/ilfd_core.png)
+
+The envelope model, the band-select logic and the datasheet are not built
+yet. They stand on `signoff/pending`, which CI prints.
 
 ## 3. Use
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and
-`signoff`, the sign-off command of this machine. `signoff` judges every row of
-the specification on the benches of this project, and only its last line
-SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands on
+PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with numpy,
+scipy and pytest, and `signoff`, the sign-off command of this machine, which
+runs the kit's KLayout DRC deck, Magic and netgen for the drawn core.
+`signoff` judges every row of the specification on the benches of this
+project, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands on
 `signoff/pending`.
 
 The centre bench is run at the typical corner with
@@ -102,21 +123,28 @@ each configuration in `signoff/`, and the pending list) with
 
     make test
 
-`make trim` sweeps the free-running frequency over the eight codes at each
-corner and writes `runs/trim.log`, from which `trim/held_codes.spice` takes the
-code held at each corner. `make sim CORNER=slow_cold` runs the centre bench at
-another corner.
+`make layout` draws the core into `build/gds/ilfd_core.gds`, and
+`make extract` extracts it and joins its fingers. `make trim` sweeps the
+free-running frequency over the eight codes at each corner and writes
+`runs/trim.log`, from which `trim/held_codes.spice` takes the code held at each
+corner. `make sim CORNER=slow_cold` runs the centre bench at another corner.
+`make wiring` writes the extracted wiring of D, X and nbias to
+`runs/wiring.txt`, and `make crossings` runs the shortest benches at the
+crossings of the ranges, outside CI, into `runs/crossings.md`.
 
 ## 4. Layout of the project
 
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
-| spice/     | one hand-written subcircuit for each block, the top cell and the comparison core |
+| spice/     | one hand-written subcircuit for each block, the drawn core, the top cell and the comparison core |
+| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank and the core |
+| scripts/   | finger joining and wiring sums of the extracted core, record helpers |
+| crossings/ | configuration of the crossing runs, outside CI                    |
 | benches/   | ngspice decks, the shared fixture and the stress script           |
 | measure/   | measurement of lock, phase, swing, harmonics, lock time and start-up from wrdata files |
 | sweep/     | multi-run benches: lock range, lock time, harmonic comparison, trim sweep |
 | trim/      | held trim codes                                                   |
-| signoff/   | configuration, locked limits and the pending list                 |
+| signoff/   | configurations of the divider and the drawn core, locked limits and the pending list |
 | tests/     | pytest tests, their cases, and the planted faults                 |
 | runs/      | records of design runs                                            |
 | doc/       | design review record and design notes                             |
