@@ -167,10 +167,15 @@ worst (fast_hot) and a loop gain of 2.45, 2.52 and 2.28.
 16. Wiring over its budget
 ==========================
 
-The extracted core carries 45.4 fF on dp against a budget of 15 fF, 34.3 fF on
-xn against 20 fF, and 2.0 fF from D to X against 1 fF (runs/wiring.txt). The
-largest parts on dp are 16.0 fF to vss, 9.6 fF to the pair's tail between its
-stacked drain and source strips, and 7.3 fF to the vdd shield beside the
-TopMetal2 bus. The tank was solved again around the drawn wiring (note 15),
-so the rows that the budgets protect are met; the budgets themselves stay on
-the pending list.
+The extracted core carries 45.4 fF of wiring capacitance on dp against a
+budget of 15 fF, 34.3 fF on xn against 20 fF, and 2.0 fF from D to X against
+1 fF (``make wiring``, runs/wiring.txt). Extracted alone, the pair cell
+carries 13.7 fF on dp, 9.3 fF of it to its tail between the stacked drain and
+source strips that the current per strip asks for (note 13), and 1.74 fF from
+D to X in its gate-drain metal; the injector cell carries 9.3 fF on dp. The
+two device cells alone thus take 23 fF of the 15 fF budget, and the trim bank
+and the buses between the blocks add 22.3 fF on dp, 26.4 fF on xn and
+0.24 fF from D to X, the largest part 7.3 fF from each bus to its vdd
+shield. The tank was solved again around the drawn wiring (note 15), so the
+rows that the budgets protect are met; the budgets themselves stay on the
+pending list.

@@ -7,7 +7,8 @@
 # counts on a net if either end is on it, so the figure is the whole wiring
 # capacitance that the net sees: the blocks' own metal as well as the buses.
 # Run by signoff as a command bench (it reads $SIGNOFF_NETLIST), or by hand
-# with a netlist's path; --detail adds each net's largest partners.
+# with a netlist's path; --detail adds each net's largest partners, and
+# --cell NAME reads another subcircuit, such as a block extracted alone.
 
 import os
 import re
@@ -81,13 +82,21 @@ def partners(caps, net, count=6):
 def main(argv):
     detail = "--detail" in argv
     argv = [word for word in argv if word != "--detail"]
+    cell = CELL
+    if "--cell" in argv:
+        at = argv.index("--cell")
+        if at + 1 >= len(argv):
+            print("wiring: --cell needs a name", file=sys.stderr)
+            return 2
+        cell = argv[at + 1]
+        argv = argv[:at] + argv[at + 2:]
     path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST")
     if not path:
         print("wiring: no netlist given and SIGNOFF_NETLIST unset", file=sys.stderr)
         return 2
     try:
         with open(path) as handle:
-            caps = capacitors(handle.read())
+            caps = capacitors(handle.read(), cell)
         rows = figures(caps)
     except (OSError, NetlistError) as error:
         print(f"wiring: {error}", file=sys.stderr)

@@ -48,3 +48,9 @@ def test_command_prints_and_fails():
     missing = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), "/nonexistent"],
                              capture_output=True, text=True)
     assert missing.returncode != 0 and "=" not in missing.stdout
+
+
+def test_other_cell_by_name():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), "--cell", "other", str(CASE)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "wiring_dp_ff = 100.000" in done.stdout

@@ -95,9 +95,10 @@ The drawn core (`doc/images/ilfd_core.png`, made by `make picture`) is
 extraction at three corners and holds f3/f1 over the codes of the extracted
 core within 0.014 of 3. Its wiring bench prints Magic's wiring capacitance:
 45.4 fF on dp, 43.0 fF on dn, 29.5 fF on xp, 34.3 fF on xn and 2.0 fF from D
-to X (`runs/wiring.txt`), above the plan's budgets of 15, 20 and 1 fF. The
-tank was solved again around that wiring, and the budgets stay on
-`signoff/pending`.
+to X (`make wiring`, `runs/wiring.txt`), above the plan's budgets of 15, 20
+and 1 fF. Extracted alone, the pair and injector cells carry 23 fF of it on
+dp and 1.74 fF of the D to X coupling. The tank was solved again around that
+wiring, and the budgets stay on `signoff/pending`.
 
 ![Drawn core](doc/images/ilfd_core.png)
 
@@ -137,7 +138,7 @@ crossings of the ranges, outside CI, into `runs/crossings.md`.
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
 | spice/     | one hand-written subcircuit for each block, the drawn core, the top cell and the comparison core |
-| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank and the core |
+| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank and the core, and the blocks' own extraction for make wiring |
 | scripts/   | finger joining and wiring sums of the extracted core, record helpers |
 | crossings/ | configuration of the crossing runs, outside CI                    |
 | benches/   | ngspice decks, the shared fixture and the stress script           |
