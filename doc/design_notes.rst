@@ -159,16 +159,16 @@ f1 = 11.61 GHz at code 3 (AC, tt), below the 2.90 limit: the drawn wiring put
 45 fF on each D node and 30 to 34 fF on each X node. With L1 kept at 0.6 nH,
 restoring f1 left C_D at 0.79 to 0.80 of its bound, with no margin at the
 corners. The fixed D cap XCFD is gone, since the wiring took its place, L1 is
-192 pH a half (0.576 nH differential), XCFX is 6.82 um and L2 and L3 are
-194 pH. The tank bench of the drawn core's configuration now reads f3/f1
-within 0.014 of 3 over every code and corner, C_D at 0.75 of its bound at
-worst (fast_hot) and a loop gain of 2.45, 2.52 and 2.28.
+192 pH a half (0.576 nH differential), and L2 and L3 are 193 pH; XCFX is
+6.65 um after note 17. The tank bench of the drawn core's configuration now
+reads f3/f1 within 0.019 of 3 over every code and corner, C_D at 0.77 of its
+bound at worst (fast_hot) and a loop gain of 2.43, 2.50 and 2.27.
 
 16. Wiring over its budget
 ==========================
 
-The extracted core carries 45.4 fF of wiring capacitance on dp against a
-budget of 15 fF, 34.3 fF on xn against 20 fF, and 2.0 fF from D to X against
+The extracted core carries 45.3 fF of wiring capacitance on dp against a
+budget of 15 fF, 34.2 fF on xn against 20 fF, and 2.0 fF from D to X against
 1 fF (``make wiring``, runs/wiring.txt). Extracted alone, the pair cell
 carries 13.7 fF on dp, 9.3 fF of it to its tail between the stacked drain and
 source strips that the current per strip asks for (note 13), and 1.74 fF from
@@ -179,3 +179,14 @@ and the buses between the blocks add 22.3 fF on dp, 26.4 fF on xn and
 shield. The tank was solved again around the drawn wiring (note 15), so the
 rows that the budgets protect are met; the budgets themselves stay on the
 pending list.
+
+17. Leads to the schematic blocks left unloaded
+===============================================
+
+When the core's estimated wire loads went with the drawing, the leads from
+the core to the buffer's gates and from the bias block to the core's nbias
+track lost theirs too, though neither block is drawn. The buffer now carries
+5 fF on each input lead and the bias 10 fF on nbias, as estimated loads in
+their own subcircuits. f1 at code 3 fell from 12.29 to 12.21 GHz (AC, tt), and
+XCFX went from 6.82 to 6.65 um with L2 and L3 at 193 pH to restore it; C_D
+rose from 0.75 to 0.77 of its bound at fast_hot.

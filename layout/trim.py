@@ -9,7 +9,7 @@ from common import DBU, METALS, device, label, rect, via_array, via_stack
 # ------------------------------------------------------------------------------
 # Cap sides are rounded to the 5 nm drawing grid. D has no fixed cap: the
 # extracted wiring on D took its place.
-FIXED_X_CAP   = 6.82            # XCFX, xp to xn
+FIXED_X_CAP   = 6.65            # XCFX, xp to xn
 UNIT_D_CAP    = 2.3             # XCDP, XCDN
 UNIT_X_CAP    = 3.8             # XCXP, XCXN
 SWITCH_D      = (12.0, 4)       # XSD w, ng

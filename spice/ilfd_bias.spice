@@ -12,4 +12,10 @@
 XMC     iref    vdd     ref     vss     sg13_lv_nmos w=5u l=0.13u ng=2            $ 100 uA/um, between tail drains at rest and running
 XMR     ref     iref    vss     vss     sg13_lv_nmos w=8u l=0.13u                 $ one reference unit
 XR1     iref    nbias   vss     rppd w=4u l=0.5u                                  $ 50 ohm, 20 ps on the charge-up
+
+* ------------------------------------------------------------------------------
+* Lead load
+* ------------------------------------------------------------------------------
+* The bias is not drawn, so its lead to the core's nbias track is estimated.
+XCLb    nbias   vss     cparasitic c=10f                                         $ 60 um of Metal4 to the core
 .ends ilfd_bias

@@ -10,4 +10,11 @@
 XM1     outn    dp      tail    vss     sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1   $ 125 uA/um balanced, tail drain 40 mV under the pair's
 XM2     outp    dn      tail    vss     sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
 XM3     tail    nbias   vss     vss     sg13_lv_nmos w=80u l=0.13u ng=10           $ 10 reference units
+
+* ------------------------------------------------------------------------------
+* Lead loads
+* ------------------------------------------------------------------------------
+* The buffer is not drawn, so its leads from the core's D buses are estimated.
+XCLdp   dp      vss     cparasitic c=5f                                          $ 30 um of Metal5 from the D bus
+XCLdn   dn      vss     cparasitic c=5f
 .ends ilfd_buf

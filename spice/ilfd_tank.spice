@@ -22,10 +22,10 @@ K1      L1p     L1n     0.5
 * ------------------------------------------------------------------------------
 * Solved again on the extracted core, with L1 lowered from 200 to 192 pH to
 * hold C_D below 0.8 of its bound: the drawn wiring adds 45 fF per side on D.
-L2      dp      l2_r    194p                    $ f3/f1 = 3.00 with device loading
-R2      l2_r    xp      2.941                   $ Q 15 at 36.19 GHz
-L3      dn      l3_r    194p
-R3      l3_r    xn      2.941
+L2      dp      l2_r    193p                    $ f3/f1 = 3.00 with device loading
+R2      l2_r    xp      2.926                   $ Q 15 at 36.19 GHz
+L3      dn      l3_r    193p
+R3      l3_r    xn      2.926
 
 * ------------------------------------------------------------------------------
 * Lead loads

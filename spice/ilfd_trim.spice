@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * Differential caps: C across the pair is 2 C per side in the half circuit.
 * D has none: its extracted wiring, 45 fF per side, took the fixed cap's place.
-XCFX    xp      xn      cap_cmim w=6.82u l=6.82u                                  $ code 3 at 12.06 GHz
+XCFX    xp      xn      cap_cmim w=6.65u l=6.65u                                  $ code 3 at 12.06 GHz
 
 * ------------------------------------------------------------------------------
 * Switch bias

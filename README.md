@@ -54,17 +54,17 @@ The rows of the specification measure as follows on the extracted core.
 |----------------------------|------------|----------|-----------|-----------|-----------|
 | Lock at 24.125 GHz         | locked     | locked   | locked    | locked    | centre    |
 | Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked    | band      |
-| Locking range, fixed code  | >= 1.2 GHz | 2.97 GHz | -         | -         | lockrange |
-| Buffer swing, worse edge   | >= 300 mV  | 516 mV   | 582 mV    | 476 mV    | band      |
-| Lock time, worst of seven  | <= 5 ns    | 0.31 ns  | 0.31 ns   | 0.33 ns   | locktime  |
-| Start-up to 90%            | <= 5 ns    | (1.87 ns)| 1.65 ns   | (2.27 ns) | startup   |
+| Locking range, fixed code  | >= 1.2 GHz | 3.00 GHz | -         | -         | lockrange |
+| Buffer swing, worse edge   | >= 300 mV  | 517 mV   | 583 mV    | 477 mV    | band      |
+| Lock time, worst of seven  | <= 5 ns    | 0.31 ns  | 0.29 ns   | 0.33 ns   | locktime  |
+| Start-up to 90%            | <= 5 ns    | (1.89 ns)| 1.69 ns   | (2.31 ns) | startup   |
 | Mismatch, both edges       | >= 9 of 10 | -        | 10 of 10  | -         | band      |
 | Power, locked              | <= 18 mW   | 16.4 mW  | (15.2 mW) | (18.3 mW) | centre    |
-| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.69 (missed) | - | - | harmonic |
+| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.67 (missed) | - | - | harmonic |
 
 Figures in parentheses are printed at corners where the specification sets no
 row; the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
-specification does not judge it. The locking range runs from 22.71 to
+specification does not judge it. The locking range runs from 22.68 to
 25.68 GHz at code 3.
 
 The project's own rows hold the checks that the plan and its reviews add, on
@@ -72,33 +72,41 @@ the same run.
 
 | Row                                  | Limit        | Worst     | Corner    |
 |--------------------------------------|--------------|-----------|-----------|
-| Loop gain at the fundamental         | >= 2.0       | 2.28      | fast_hot  |
-| Start-up to 90%, every corner        | <= 5 ns      | 2.27 ns   | fast_hot  |
-| Free-running output swing            | >= 300 mV    | 455 mV    | fast_hot  |
-| Gate-source voltage, locked          | <= 1.65 V    | 1.42 V    | fast_hot  |
-| Gate-source voltage, free-running    | <= 1.65 V    | 1.29 V    | slow_cold |
-| Free-running start frequency         | 12.06 GHz +-10% | 12.05 to 12.11 GHz | all |
+| Loop gain at the fundamental         | >= 2.0       | 2.27      | fast_hot  |
+| Start-up to 90%, every corner        | <= 5 ns      | 2.31 ns   | fast_hot  |
+| Free-running output swing            | >= 300 mV    | 454 mV    | fast_hot  |
+| Gate-source voltage, locked          | <= 1.65 V    | 1.42 V    | slow_cold |
+| Gate-source voltage, free-running    | <= 1.65 V    | 1.28 V    | slow_cold |
+| Free-running start frequency         | 12.06 GHz +-10% | 12.04 to 12.10 GHz | all |
 | L1 differential inductance           | 0.57 to 0.63 nH | 0.576 nH | all      |
-| f3/f1 over the eight codes           | 2.90 to 3.10 | 2.995 to 3.014 | all  |
-| Loop gain at the 36 GHz peak         | < 0          | -0.92     | fast_hot  |
-| C_D over its bound                   | <= 0.8       | 0.75      | fast_hot  |
-| Tail mirror error                    | <= 10%       | 6.9%      | slow_cold |
+| f3/f1 over the eight codes           | 2.90 to 3.10 | 2.993 to 3.018 | all  |
+| Loop gain at the 36 GHz peak         | < 0          | -0.94     | fast_hot  |
+| C_D over its bound                   | <= 0.8       | 0.77      | fast_hot  |
+| Tail mirror error                    | <= 10%       | 6.8%      | slow_cold |
 
-The loop gain at the fundamental is 2.45 (tt), 2.52 (slow_cold) and 2.28
-(fast_hot), and start-up takes 1.87, 1.65 and 2.27 ns. At tt the tank bench
-puts the peaks of the differential drain impedance at 12.29 GHz (352 ohm) and
-36.9 GHz (180 ohm), and the third harmonic of the locked drain voltage lies at
--26.8 dBc. The loop gain at tt stays short of the plan's 2.5.
+The loop gain at the fundamental is 2.43 (tt), 2.50 (slow_cold) and 2.27
+(fast_hot), and start-up takes 1.89, 1.69 and 2.31 ns. At tt the tank bench
+puts the peaks of the differential drain impedance at 12.28 GHz (352 ohm) and
+36.9 GHz (176 ohm), and the third harmonic of the locked drain voltage lies at
+-26.7 dBc. The loop gain at tt stays short of the plan's 2.5.
 
 The drawn core (`doc/images/ilfd_core.png`, made by `make picture`) is
 23,000 um2. Its sign-off, `signoff run signoff/core.toml`, checks DRC, LVS and
 extraction at three corners and holds f3/f1 over the codes of the extracted
-core within 0.014 of 3. Its wiring bench prints Magic's wiring capacitance:
-45.4 fF on dp, 43.0 fF on dn, 29.5 fF on xp, 34.3 fF on xn and 2.0 fF from D
+core within 0.019 of 3. Its wiring bench prints Magic's wiring capacitance:
+45.3 fF on dp, 43.0 fF on dn, 29.5 fF on xp, 34.2 fF on xn and 2.0 fF from D
 to X (`make wiring`, `runs/wiring.txt`), above the plan's budgets of 15, 20
 and 1 fF. Extracted alone, the pair and injector cells carry 23 fF of it on
 dp and 1.74 fF of the D to X coupling. The tank was solved again around that
 wiring, and the budgets stay on `signoff/pending`.
+
+Outside CI, `make crossings` ran the centre, startup, tank and bias benches
+on the extracted core at ff with 85 C and 1.08 V, at ss with best-case
+passives and at ff with worst-case passives, each at the held code of the
+corner with the same transistors. Every row held there (`runs/crossings.md`):
+the lowest loop gain is 2.18 at ff, 85 C and 1.08 V, and the longest start-up
+2.85 ns and lowest free-running frequency 11.42 GHz at ff with worst-case
+passives.
 
 ![Drawn core](doc/images/ilfd_core.png)
 

@@ -7,9 +7,9 @@ Verdict: SIGNOFF PASS core.
 | lock | pass | files | pass | 0 of 1 locked files are missing or changed |
 | drc | pass | ilfd_core | pass | no violation |
 | lvs | pass | ilfd_core | pass | 95 devices and 12 ports match |
-| pex | pass | ilfd_core | pass | 655.8 fF and 41 resistors of wiring in build/signoff/core/netlists/ilfd_core.spice |
+| pex | pass | ilfd_core | pass | 655.7 fF and 41 resistors of wiring in build/signoff/core/netlists/ilfd_core.spice |
 | lef | n/a |  |  |  |
-| spec | pass | third_peak | pass | 0.01377 (at most 0.1) at fast_hot; 3 values from 0.00476 to 0.01377 |
+| spec | pass | third_peak | pass | 0.01838 (at most 0.1) at fast_hot; 3 values from 0.00703 to 0.01838 |
 | spec | pass | corners | pass | tt, slow_cold, fast_hot |
 | rebuilt | n/a |  |  |  |
 | goals | n/a |  |  |  |

@@ -14,29 +14,29 @@ Verdict: SIGNOFF OPEN ilfd.
 | spec | open | function_corners | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | spec | open | band_low | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | spec | open | band_high | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| spec | open | lock_range | pass | 2.9722 GHz (at least 1.2) at tt |
+| spec | open | lock_range | pass | 3 GHz (at least 1.2) at tt |
 | spec | open | mismatch_yield | pass | 1 (at least 0.9) at slow_cold, mean of 10 samples |
-| spec | open | swing | pass | 475.85 mV (at least 300) at fast_hot; 3 values from 475.85 to 582.33 |
-| spec | open | lock_time | pass | 0.3346 ns (at most 5) at fast_hot; 3 values from 0.3066 to 0.3346 |
-| spec | open | startup | pass | 1.6487 ns (at most 5) at slow_cold |
-| spec | open | power | pass | 16.4213 mW (at most 18) at tt |
+| spec | open | swing | pass | 476.88 mV (at least 300) at fast_hot; 3 values from 476.88 to 582.89 |
+| spec | open | lock_time | pass | 0.3311 ns (at most 5) at fast_hot; 3 values from 0.2938 to 0.3311 |
+| spec | open | startup | pass | 1.6903 ns (at most 5) at slow_cold |
+| spec | open | power | pass | 16.4201 mW (at most 18) at tt |
 | spec | open | logic_bench | fail | there is no [[bench]] named logic yet |
 | spec | open | logic_reset | fail | there is no [[bench]] named logic yet |
 | spec | open | flow_setup | fail | there is no [[bench]] named flow yet |
 | spec | open | flow_hold | fail | there is no [[bench]] named flow yet |
 | spec | open | flow_violations | fail | there is no [[bench]] named flow yet |
-| spec | open | gate_stress_locked | pass | 1.41556 V (at most 1.65) at fast_hot; 3 values from 1.3645 to 1.4156 |
-| spec | open | gate_stress_free | pass | 1.28663 V (at most 1.65) at slow_cold; 3 values from 1.1804 to 1.2866 |
-| spec | open | start_frequency | pass | 12.10593 GHz (at least 10.854, at most 13.266) at slow_cold; 3 values from 12.049 to 12.106 |
+| spec | open | gate_stress_locked | pass | 1.42067 V (at most 1.65) at slow_cold; 3 values from 1.3712 to 1.4207 |
+| spec | open | gate_stress_free | pass | 1.28329 V (at most 1.65) at slow_cold; 3 values from 1.178 to 1.2833 |
+| spec | open | start_frequency | pass | 12.09849 GHz (at least 10.854, at most 13.266) at slow_cold; 3 values from 12.042 to 12.098 |
 | spec | open | inductor_sense | pass | 0.576353 nH (at least 0.57, at most 0.63) at fast_hot; 3 values from 0.57635 to 0.57643 |
-| spec | open | third_peak_low | pass | 2.9948 (at least 2.9) at slow_cold; 3 values from 2.9948 to 2.9983 |
-| spec | open | third_peak_high | pass | 3.01377 (at most 3.1) at fast_hot; 3 values from 3.0008 to 3.0138 |
-| spec | open | third_mode_gain | pass | -0.919912 (at most 0) at fast_hot; 3 values from -1.007 to -0.91991 |
-| spec | open | drain_capacitance | pass | 0.753647 (at most 0.8) at fast_hot; 3 values from 0.73711 to 0.75365 |
-| spec | open | loop_gain | pass | 2.28263 (at least 2) at fast_hot; 3 values from 2.2826 to 2.5203 |
-| spec | open | startup_corners | pass | 2.2719 ns (at most 5) at fast_hot; 3 values from 1.6487 to 2.2719 |
-| spec | open | free_swing | pass | 454.99 mV (at least 300) at fast_hot; 3 values from 454.99 to 557.23 |
-| spec | open | mirror_ratio | pass | 6.86328 % (at most 10) at slow_cold; 3 values from 3.7559 to 6.8633 |
+| spec | open | third_peak_low | pass | 2.99297 (at least 2.9) at slow_cold; 3 values from 2.993 to 3 |
+| spec | open | third_peak_high | pass | 3.01838 (at most 3.1) at fast_hot; 3 values from 3.0008 to 3.0184 |
+| spec | open | third_mode_gain | pass | -0.939789 (at most 0) at fast_hot; 3 values from -1.0359 to -0.93979 |
+| spec | open | drain_capacitance | pass | 0.771066 (at most 0.8) at fast_hot; 3 values from 0.75733 to 0.77107 |
+| spec | open | loop_gain | pass | 2.26897 (at least 2) at fast_hot; 3 values from 2.269 to 2.5033 |
+| spec | open | startup_corners | pass | 2.3093 ns (at most 5) at fast_hot; 3 values from 1.6903 to 2.3093 |
+| spec | open | free_swing | pass | 454.36 mV (at least 300) at fast_hot; 3 values from 454.36 to 554.05 |
+| spec | open | mirror_ratio | pass | 6.83204 % (at most 10) at slow_cold; 3 values from 3.7427 to 6.832 |
 | rebuilt | n/a |  |  |  |
 | goals | open | model_error_pct | error | this run measured no figure spec.model_range; it has spec.band_high, spec.band_low, spec.drain_capacitance, spec.free_swing, spec.function_corners, spec.function_typical, spec.gate_stress_free, spec.gate_stress_locked, spec.harmonic_speedup, spec.inductor_sense, spec.lock_range, spec.lock_time, spec.loop_gain, spec.mirror_ratio, spec.mismatch_yield, spec.power, spec.start_frequency, spec.startup, spec.startup_corners, spec.swing, spec.third_mode_gain, spec.third_peak_high, spec.third_peak_low |
 | faults | pass | opposed_inductor_halves | pass | caught by spec:function_typical: 0 (at least 1) at tt |

@@ -3,12 +3,12 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divides 24.125 GHz by two in lock, 0 dBm, held code | at least 1 | 1 |  | fast_hot_low | 1 | 1 | met on the schematic |
-| Buffer output, peak differential, locked at band centre | at least 300 | 498.64 | mV | fast_hot_low | 498.64 | 521.66 | met on the schematic |
-| Largest gate-source voltage of any RF device, locked | at most 1.65 | 1.5071 | V | fast_worst_passives | 1.2924 | 1.5071 | met on the schematic |
-| Free-running start-up to 90% of final amplitude | at most 5 | 2.8254 | ns | fast_worst_passives | 1.4529 | 2.8254 | met on the schematic |
-| Free-running buffer output, peak differential | at least 300 | 477.2 | mV | fast_hot_low | 477.2 | 518.8 | met on the schematic |
-| Free-running start within 12.06 GHz +-10%, the wanted mode | at least 10.854, at most 13.266 | 11.429 | GHz | fast_worst_passives | 11.429 | 12.638 | met on the schematic |
-| Small-signal loop gain of the pair at the fundamental peak | at least 2 | 2.1867 |  | fast_hot_low | 2.1867 | 2.5874 | met on the schematic |
-| Small-signal loop gain of the pair at the 36 GHz peak, negative | at most 0 | -0.84418 |  | fast_worst_passives | -1.0781 | -0.84418 | met on the schematic |
-| Largest distance of f3/f1 from 3 over the eight codes | at most 0.1 | 0.00782 |  | fast_hot_low | 0.00398 | 0.00782 | met on the schematic |
-| Worse tail current error against its ratio, at rest and running | at most 10 | 8.2861 | % | slow_best_passives | 2.4767 | 8.2861 | met on the schematic |
+| Buffer output, peak differential, locked at band centre | at least 300 | 499.82 | mV | fast_hot_low | 499.82 | 521.11 | met on the schematic |
+| Largest gate-source voltage of any RF device, locked | at most 1.65 | 1.5072 | V | fast_worst_passives | 1.2961 | 1.5072 | met on the schematic |
+| Free-running start-up to 90% of final amplitude | at most 5 | 2.8542 | ns | fast_worst_passives | 1.4776 | 2.8542 | met on the schematic |
+| Free-running buffer output, peak differential | at least 300 | 476.47 | mV | fast_hot_low | 476.47 | 517.87 | met on the schematic |
+| Free-running start within 12.06 GHz +-10%, the wanted mode | at least 10.854, at most 13.266 | 11.422 | GHz | fast_worst_passives | 11.422 | 12.63 | met on the schematic |
+| Small-signal loop gain of the pair at the fundamental peak | at least 2 | 2.1751 |  | fast_hot_low | 2.1751 | 2.5715 | met on the schematic |
+| Small-signal loop gain of the pair at the 36 GHz peak, negative | at most 0 | -0.86525 |  | fast_worst_passives | -1.1038 | -0.86525 | met on the schematic |
+| Largest distance of f3/f1 from 3 over the eight codes | at most 0.1 | 0.01096 |  | fast_hot_low | 0.00616 | 0.01096 | met on the schematic |
+| Worse tail current error against its ratio, at rest and running | at most 10 | 8.1599 | % | slow_best_passives | 2.4282 | 8.1599 | met on the schematic |

@@ -6,28 +6,28 @@
 | Divides 24.125 GHz by two in lock at every corner, held code | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Locks at 24.00 GHz, 0 dBm, the corner's held code | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Locks at 24.25 GHz, 0 dBm, the corner's held code | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Continuous input locking range at a fixed code, 0 dBm | at least 1.2 | 2.9722 | GHz | tt | 2.9722 | 2.9722 | met on the schematic |
+| Continuous input locking range at a fixed code, 0 dBm | at least 1.2 | 3 | GHz | tt | 3 | 3 | met on the schematic |
 | Share of mismatch samples locking at both band edges, held code | at least 0.9 | 1 |  | slow_cold, mean of 10 samples | 1 | 1 | met on the schematic |
-| Buffer output into 100 ohm and 30 fF per side, peak differential, worse band edge | at least 300 | 475.85 | mV | fast_hot | 475.85 | 582.33 | met on the schematic |
-| Phase within 5 degrees of final, worst of seven start phases, band centre | at most 5 | 0.3346 | ns | fast_hot | 0.3066 | 0.3346 | met on the schematic |
-| Free-running start-up to 90% of final amplitude | at most 5 | 1.6487 | ns | slow_cold | 1.6487 | 1.6487 | met on the schematic |
-| Core, buffer and bias from the supply, locked at band centre | at most 18 | 16.421 | mW | tt | 16.421 | 16.421 | met on the schematic |
-| Lock time against the same core with L2 and L3 shorted | at most 0.5 | 0.6865 |  | tt | 0.6865 | 0.6865 | missed on the schematic (stretch) |
+| Buffer output into 100 ohm and 30 fF per side, peak differential, worse band edge | at least 300 | 476.88 | mV | fast_hot | 476.88 | 582.89 | met on the schematic |
+| Phase within 5 degrees of final, worst of seven start phases, band centre | at most 5 | 0.3311 | ns | fast_hot | 0.2938 | 0.3311 | met on the schematic |
+| Free-running start-up to 90% of final amplitude | at most 5 | 1.6903 | ns | slow_cold | 1.6903 | 1.6903 | met on the schematic |
+| Core, buffer and bias from the supply, locked at band centre | at most 18 | 16.42 | mW | tt | 16.42 | 16.42 | met on the schematic |
+| Lock time against the same core with L2 and L3 shorted | at most 0.5 | 0.6661 |  | tt | 0.6661 | 0.6661 | missed on the schematic (stretch) |
 | Envelope-model locking range at the fixed code of lock_range | no limit |  | GHz |  |  |  | not measured (stretch) |
 | Failed checks of the self-checking band-select bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing, DRC and antenna violations of the routed block | at most 0 |  |  |  |  |  | not measured |
-| Largest gate-source voltage of any RF device, locked at band centre | at most 1.65 | 1.4156 | V | fast_hot | 1.3645 | 1.4156 | met on the schematic |
-| Largest gate-source voltage of any RF device, free-running from zero | at most 1.65 | 1.2866 | V | slow_cold | 1.1804 | 1.2866 | met on the schematic |
-| Free-running start within 12.06 GHz +-10%, the wanted mode | at least 10.854, at most 13.266 | 12.106 | GHz | slow_cold | 12.049 | 12.106 | met on the schematic |
+| Largest gate-source voltage of any RF device, locked at band centre | at most 1.65 | 1.4207 | V | slow_cold | 1.3712 | 1.4207 | met on the schematic |
+| Largest gate-source voltage of any RF device, free-running from zero | at most 1.65 | 1.2833 | V | slow_cold | 1.178 | 1.2833 | met on the schematic |
+| Free-running start within 12.06 GHz +-10%, the wanted mode | at least 10.854, at most 13.266 | 12.098 | GHz | slow_cold | 12.042 | 12.098 | met on the schematic |
 | Differential inductance of L1, halves coupled in one sense | at least 0.57, at most 0.63 | 0.57635 | nH | fast_hot | 0.57635 | 0.57643 | met on the schematic |
-| Third-harmonic peak over the fundamental, lowest over the codes | at least 2.9 | 2.9948 |  | slow_cold | 2.9948 | 2.9983 | met on the schematic |
-| Third-harmonic peak over the fundamental, highest over the codes | at most 3.1 | 3.0138 |  | fast_hot | 3.0008 | 3.0138 | met on the schematic |
-| Small-signal loop gain of the pair at the 36 GHz peak, negative | at most 0 | -0.91991 |  | fast_hot | -1.007 | -0.91991 | met on the schematic |
-| C_D over the bound 4/(9 w1^2 L1h) that admits a solution | at most 0.8 | 0.75365 |  | fast_hot | 0.73711 | 0.75365 | met on the schematic |
-| Small-signal loop gain of the pair at the fundamental peak | at least 2 | 2.2826 |  | fast_hot | 2.2826 | 2.5203 | met on the schematic |
-| Free-running start-up to 90% of final amplitude, every corner | at most 5 | 2.2719 | ns | fast_hot | 1.6487 | 2.2719 | met on the schematic |
-| Free-running buffer output, peak differential, which the band-select logic counts | at least 300 | 454.99 | mV | fast_hot | 454.99 | 557.23 | met on the schematic |
-| Worse tail current error against 10 x IREF, at rest and running | at most 10 | 6.8633 | % | slow_cold | 3.7559 | 6.8633 | met on the schematic |
+| Third-harmonic peak over the fundamental, lowest over the codes | at least 2.9 | 2.993 |  | slow_cold | 2.993 | 3 | met on the schematic |
+| Third-harmonic peak over the fundamental, highest over the codes | at most 3.1 | 3.0184 |  | fast_hot | 3.0008 | 3.0184 | met on the schematic |
+| Small-signal loop gain of the pair at the 36 GHz peak, negative | at most 0 | -0.93979 |  | fast_hot | -1.0359 | -0.93979 | met on the schematic |
+| C_D over the bound 4/(9 w1^2 L1h) that admits a solution | at most 0.8 | 0.77107 |  | fast_hot | 0.75733 | 0.77107 | met on the schematic |
+| Small-signal loop gain of the pair at the fundamental peak | at least 2 | 2.269 |  | fast_hot | 2.269 | 2.5033 | met on the schematic |
+| Free-running start-up to 90% of final amplitude, every corner | at most 5 | 2.3093 | ns | fast_hot | 1.6903 | 2.3093 | met on the schematic |
+| Free-running buffer output, peak differential, which the band-select logic counts | at least 300 | 454.36 | mV | fast_hot | 454.36 | 554.05 | met on the schematic |
+| Worse tail current error against its ratio (pair 15, buffer 10 x IREF), at rest and running | at most 10 | 6.832 | % | slow_cold | 3.7427 | 6.832 | met on the schematic |
