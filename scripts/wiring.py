@@ -30,8 +30,8 @@ X_NETS = {"xp", "xn"}
 # ------------------------------------------------------------------------------
 
 def capacitors(text, cell=CELL):
-    """{(net, net): farads} of the capacitors inside .subckt CELL."""
-    inside, found, caps = False, False, Counter()
+    """({(net, net): farads}, ports) of the capacitors inside .subckt CELL."""
+    inside, found, closed, ports, caps = False, False, False, [], Counter()
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -39,8 +39,10 @@ def capacitors(text, cell=CELL):
         first = words[0].lower()
         if first == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell
-            found |= inside
+            if inside:
+                found, ports = True, [word.lower() for word in words[2:]]
         elif first == ".ends":
+            closed |= inside
             inside = False
         elif inside and first[0] == "c":
             if len(words) < 4:
@@ -49,23 +51,33 @@ def capacitors(text, cell=CELL):
             caps[(a, b)] += value(words[3])
     if not found:
         raise NetlistError(f"no .subckt {cell} in the netlist")
+    if not closed:
+        raise NetlistError(f".subckt {cell} has no .ends (truncated)")
     if not caps:
         raise NetlistError(f".subckt {cell} holds no wiring capacitor")
-    return caps
+    return caps, ports
 
 
-def figures(caps):
-    """(name, fF) of each tank node and of D to X."""
-    rows = []
+def figures(caps, ports):
+    """(name, fF) of each tank node that is a port, and of D to X.
+
+    A port with no capacitor at all is an extraction that lost its wiring,
+    not a wire of zero capacitance, so it fails."""
+    rows = {}
     for net in SIDES:
-        rows.append((f"wiring_{net}_ff", 1e15 * sum(
-            farads for pair, farads in caps.items() if net in pair and pair[0] != pair[1])))
-    across = sum(farads for (a, b), farads in caps.items()
-                 if {a, b} & D_NETS and {a, b} & X_NETS)
-    rows.append(("wiring_d_x_ff", 1e15 * across))
-    rows.append(("wiring_d_ff", max(value for name, value in rows if name in ("wiring_dp_ff", "wiring_dn_ff"))))
-    rows.append(("wiring_x_ff", max(value for name, value in rows if name in ("wiring_xp_ff", "wiring_xn_ff"))))
-    return rows
+        if net not in ports:
+            continue
+        total = sum(farads for pair, farads in caps.items() if net in pair and pair[0] != pair[1])
+        if total <= 0:
+            raise NetlistError(f"port {net} carries no wiring capacitor")
+        rows[f"wiring_{net}_ff"] = 1e15 * total
+    rows["wiring_d_x_ff"] = 1e15 * sum(farads for (a, b), farads in caps.items()
+                                       if {a, b} & D_NETS and {a, b} & X_NETS)
+    for group, nets in (("d", ("dp", "dn")), ("x", ("xp", "xn"))):
+        sides = [rows[f"wiring_{net}_ff"] for net in nets if f"wiring_{net}_ff" in rows]
+        if sides:
+            rows[f"wiring_{group}_ff"] = max(sides)
+    return list(rows.items())
 
 
 def partners(caps, net, count=6):
@@ -96,15 +108,15 @@ def main(argv):
         return 2
     try:
         with open(path) as handle:
-            caps = capacitors(handle.read(), cell)
-        rows = figures(caps)
+            caps, ports = capacitors(handle.read(), cell)
+        rows = figures(caps, ports)
     except (OSError, NetlistError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     for name, number in rows:
         print(f"{name} = {number:.3f}")
     if detail:
-        for net in SIDES:
+        for net in (net for net in SIDES if net in ports):
             print(f"# {net:6s}" + "".join(f"  {other} {farads:.2f}" for other, farads in partners(caps, net)))
     return 0
 

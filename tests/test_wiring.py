@@ -22,12 +22,12 @@ EXPECTED = {"wiring_dp_ff": 12.5, "wiring_dn_ff": 10.25, "wiring_xp_ff": 15.25,
 
 
 def test_known_sums():
-    rows = dict(figures(capacitors(CASE.read_text())))
+    rows = dict(figures(*capacitors(CASE.read_text())))
     assert rows == pytest.approx(EXPECTED)
 
 
 def test_other_cells_ignored():
-    caps = capacitors(CASE.read_text())
+    caps, _ = capacitors(CASE.read_text())
     assert ("dp", "vss") in caps and caps[("dp", "vss")] == pytest.approx(10e-15)
 
 
@@ -39,6 +39,18 @@ def test_missing_cell_fails():
 def test_no_capacitor_fails():
     with pytest.raises(NetlistError):
         capacitors(".subckt ilfd_core dp dn\nX0 dp dn x vss sg13_lv_nmos w=1u\n.ends\n")
+
+
+def test_truncated_cell_fails():
+    text = CASE.read_text()
+    with pytest.raises(NetlistError):
+        capacitors(text[:text.index(".ends ilfd_core")])
+
+
+def test_port_without_capacitor_fails():
+    text = ".subckt ilfd_core dp dn xp xn vss\nC1 dp vss 1f\nC2 dn vss 1f\nC3 xp vss 1f\n.ends\n"
+    with pytest.raises(NetlistError):
+        figures(*capacitors(text))
 
 
 def test_command_prints_and_fails():
@@ -54,3 +66,4 @@ def test_other_cell_by_name():
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), "--cell", "other", str(CASE)],
                           capture_output=True, text=True)
     assert done.returncode == 0 and "wiring_dp_ff = 100.000" in done.stdout
+    assert "wiring_xp_ff" not in done.stdout
