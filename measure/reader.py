@@ -61,11 +61,8 @@ def _bad_token(path, rows):
     return ReadError(f"{path}: non-numeric field")
 
 
-def read_waveform(path, columns=(), min_rows=MIN_ROWS):
-    """Read a wrdata file (header first, time first); raise ReadError on any defect.
-
-    columns: names that must be present (ColumnError otherwise).
-    """
+def read_text(path):
+    """Whole ASCII text of a wrdata file; ReadError if missing, empty or cut."""
     path = Path(path)
     if not path.is_file():
         raise ReadError(f"{path}: missing file")
@@ -82,6 +79,16 @@ def read_waveform(path, columns=(), min_rows=MIN_ROWS):
         raise ReadError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise ReadError(f"{path}: last line has no newline (truncated file)")
+    return text
+
+
+def read_waveform(path, columns=(), min_rows=MIN_ROWS):
+    """Read a wrdata file (header first, time first); raise ReadError on any defect.
+
+    columns: names that must be present (ColumnError otherwise).
+    """
+    path = Path(path)
+    text = read_text(path)
 
     # header line
     lines = text.rstrip().split("\n")

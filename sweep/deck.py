@@ -91,8 +91,8 @@ def divider_deck(title, source, parameters, top="ilfd", stop_ns=RUN_NS,
 # Running
 # ------------------------------------------------------------------------------
 
-def run(name, deck):
-    """Run one deck in its own folder; return its waveform."""
+def simulate(name, deck):
+    """Run one deck in its own folder of the run folder; return the folder."""
     _, _, base = environment()
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,6 +103,12 @@ def run(name, deck):
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
         raise SweepError(f"{folder}: ngspice failed, see run.log")
+    return folder
+
+
+def run(name, deck):
+    """Run one divider deck in its own folder; return its waveform."""
+    folder = simulate(name, deck)
     return read_waveform(folder / "wave.dat", columns=("vd", "vo", "vi"))
 
 

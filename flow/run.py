@@ -1,0 +1,213 @@
+# ==============================================================================
+# run.py  --  stock OpenROAD flow and corner timing of band_select
+# ==============================================================================
+
+import html
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from xml.etree import ElementTree
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow"
+WORK_HOME = WORK / "work"
+PLATFORM = "ihp-sg13g2"
+DESIGN = "band_select"
+DRC_DECK = "sg13g2_minimal.lydrc"
+THREADS = 2
+
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Tools and folders
+# ------------------------------------------------------------------------------
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise FlowError("FLOW_HOME is not set")
+    home = Path(home)
+    if not (home / "Makefile").is_file() or not (home / "platforms" / PLATFORM).is_dir():
+        raise FlowError(f"{home} holds no ORFS flow for {PLATFORM}")
+    return home
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise FlowError(f"{name} not found on PATH")
+    return path
+
+
+def stage_folder(kind):
+    return WORK_HOME / kind / PLATFORM / DESIGN / "base"
+
+
+def report(kind, name):
+    path = stage_folder(kind) / name
+    if not path.is_file():
+        raise FlowError(f"missing {path.relative_to(ROOT)}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
+def make(home, target, log):
+    command = [tool("make"), "-C", str(home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={WORK_HOME}", f"NUM_CORES={THREADS}", target]
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"make {target} exited {done.returncode}, see {log}")
+
+
+def run_flow():
+    home = flow_home()
+    for name in ("openroad", "yosys", "klayout"):
+        tool(name)
+    if WORK_HOME.exists():
+        shutil.rmtree(WORK_HOME)
+    WORK_HOME.mkdir(parents=True)
+    make(home, "finish", WORK / "finish.log")
+    make(home, "drc", WORK / "drc.log")
+    return home
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def worst_slack(text, kind):
+    found = re.findall(rf"^worst slack {kind} (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"no single 'worst slack {kind}' line in the timing log")
+    try:
+        slack = float(found[0])
+    except ValueError as error:
+        raise FlowError(f"unparsed {kind} slack {found[0]!r}") from error
+    if not abs(slack) < 1e3:
+        raise FlowError(f"{kind} slack {slack} means no timed path")
+    return slack
+
+
+def time_corner(home, corner):
+    liberty = home / "platforms" / PLATFORM / "lib" / LIBERTY[corner]
+    environment = os.environ | {
+        "TIMING_ODB": str(report("results", "6_final.odb")),
+        "TIMING_SPEF": str(report("results", "6_final.spef")),
+        "TIMING_SDC": str(FLOW / "band_select.sdc"),
+        "TIMING_LIBERTY": str(liberty),
+    }
+    log = WORK / f"timing_{corner}.log"
+    command = [tool("openroad"), "-no_init", "-no_splash", "-threads", str(THREADS),
+               "-exit", str(FLOW / "timing.tcl")]
+    done = subprocess.run(command, env=environment, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FlowError(f"timing at {corner} exited {done.returncode}, see {log}")
+    return worst_slack(done.stdout, "max"), worst_slack(done.stdout, "min")
+
+
+# ------------------------------------------------------------------------------
+# Violations
+# ------------------------------------------------------------------------------
+
+def routing_violations():
+    text = report("reports", "5_route_drc.rpt").read_text()
+    return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+
+
+def antenna_violations():
+    text = report("logs", "5_2_route.log").read_text()
+    nets = re.findall(r"Found (\d+) net violations", text)
+    pins = re.findall(r"Found (\d+) pin violations", text)
+    if not nets or not pins:
+        raise FlowError("no antenna check in the detailed routing log")
+    report("reports", "drt_antennas.log")
+    return int(nets[-1]) + int(pins[-1])
+
+
+def density_rules(home):
+    deck = home / "platforms" / PLATFORM / "drc" / DRC_DECK
+    if not deck.is_file():
+        raise FlowError(f"missing DRC deck {deck}")
+    text = html.unescape(deck.read_text())
+    names = set()
+    for block in re.findall(r"^if \$densityRules\n(.*?)^end\s*$", text, re.DOTALL | re.MULTILINE):
+        names |= set(re.findall(r'\.output\("([^"]+)"', block))
+    if not names:
+        raise FlowError(f"no density rules found in {deck.name}")
+    return names
+
+
+# The deck's global density rules hold for the chip after its fill, not for
+# a block alone, so their markers are printed apart and left out of the
+# violations.
+def drc_markers(home):
+    text = report("reports", "6_drc_count.rpt").read_text().strip()
+    if not re.fullmatch(r"\d+", text):
+        raise FlowError(f"unparsed DRC count {text!r}")
+    try:
+        tree = ElementTree.parse(report("reports", "6_drc.lyrdb"))
+    except ElementTree.ParseError as error:
+        raise FlowError(f"unreadable DRC database: {error}") from error
+    rules = [item.findtext("category", "").strip("'") for item in tree.iter("item")]
+    if len(rules) != int(text) or not all(rules):
+        raise FlowError(f"DRC database holds {len(rules)} markers, its count {text}")
+    density = density_rules(home)
+    in_density = sum(rule in density for rule in rules)
+    return len(rules) - in_density, in_density
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures():
+    home = run_flow()
+    slacks = {corner: time_corner(home, corner) for corner in LIBERTY}
+    routing = routing_violations()
+    antenna = antenna_violations()
+    drc, density = drc_markers(home)
+    rows = []
+    for corner, (setup, hold) in slacks.items():
+        rows += [(f"setup_slack_{corner}_ns", setup), (f"hold_slack_{corner}_ns", hold)]
+    rows += [
+        ("setup_slack_ns", min(setup for setup, _ in slacks.values())),
+        ("hold_slack_ns", min(hold for _, hold in slacks.values())),
+        ("routing_violations", routing),
+        ("antenna_violations", antenna),
+        ("drc_violations", drc),
+        ("density_markers", density),
+        ("violations", routing + antenna + drc),
+    ]
+    return rows
+
+
+def main():
+    try:
+        rows = figures()
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
