@@ -190,3 +190,59 @@ track lost theirs too, though neither block is drawn. The buffer now carries
 their own subcircuits. f1 at code 3 fell from 12.29 to 12.21 GHz (AC, tt), and
 XCFX went from 6.82 to 6.65 um with L2 and L3 at 193 pH to restore it; C_D
 rose from 0.75 to 0.77 of its bound at fast_hot.
+
+18. Wiring attempts bounded by the floorplan
+============================================
+
+Three attempts at the wiring of note 16 are kept in runs/wiring_attempts/,
+each a patch on the one before: the pair's strips covered with Metal2 only
+towards their exit ends, the D and X buses at TopMetal2's least width and
+farther from their shields, and the PMOS injector without its gate ring with
+each shield midway between its buses. They brought dp from 45.3 to 37.4 fF,
+xn from 34.2 to 30.4 fF and D to X from 1.98 to 1.73 fF, with LVS matched at
+each. The device cells alone still carry 19.2 fF on dp, and the 155 um D bus
+costs at least 15 fF with its shields, so about 34 fF on D is the least that
+this floorplan reaches. No attempt is adopted, because none meets a budget
+and each moves the free-running frequency by up to 1.2%, which would need
+the tank and the held codes solved again.
+
+19. Idle injectors missing from the free-running model
+======================================================
+
+The first parameter set held the injectors' large-signal conductance only
+with the input present. With the input muted, the model's amplitude rose to
+about 1.7 V, off the top of its table, because G_T holds the injectors'
+small-signal load alone and the idle injectors take about 2 mS at the
+free-running amplitude. The model bench now measures the idle injectors at
+every amplitude as well, and the model uses that table and the idle
+susceptance while the injection is cut. The free-running amplitude predicted
+from the tables is 0.950 V against 0.974 V in the divider's own run at tt.
+
+20. Chain oscillator silent after a skipped operating point
+===========================================================
+
+In the first logic bench, the d_osc that stands for the divide-by-512 chain
+never produced an edge, so every window counted zero and the search ran to
+code 0. XSPICE sets up its oscillators at the operating point, which the deck
+skipped with uic, because the phase state has no steady state off lock. The
+model now writes both states as integrals with zero initial value, which
+gives an operating point in every state, and the decks no longer use uic.
+
+21. Unknown chain level before its first edge
+=============================================
+
+With the operating point restored, the code went to X after the first
+window. The chain's output is unknown until its first edge, and the logic's
+synchroniser carried that X into the count. The bench's wrapper reads an
+unknown level as low, because the chain on silicon always has a level; the
+logic itself is unchanged, and its own reset test still fails on any unknown
+output after reset.
+
+22. Band-centre count wider than its port
+=========================================
+
+The case with the target above code 0 asked for 1072 counts, which a 10-bit
+``centre_count`` wraps to 48, so the logic held code 7 and the model ran off
+lock with the injection on, at a step too small to finish. The case now asks
+for 1022 counts (12.78 GHz), which still lies beyond code 0 by more than its
+step, and the bench refuses any count that does not fit 10 bits.

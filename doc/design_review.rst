@@ -14,8 +14,7 @@ no part in it and worked from the requirements and the plan alone. Each
 finding below is a failing case that they worked through by hand calculation
 or a scratch simulation. The plan was then fixed. A second reading of the plan
 and the specification added the cases S1 to S3. The last column names the
-bench or run of this project that covers the case, and says so where that
-bench belongs to later work.
+bench or run of this project that covers the case.
 
 2. Findings
 ===========
@@ -118,8 +117,10 @@ in the following table.
      - blocks the logic
      - The logic counts the free-running output with the input muted, runs a
        binary search, holds the nearest code and then checks lock.
-     - logic testbench case with two locking codes in both orders. The logic
-       is later work and is listed as pending.
+     - The logic bench (``logic``) holds the target between codes 3 and 4
+       and between codes 2 and 3, nearer each code in turn, with every code
+       locking at the input; the Icarus unit test adds the same cases on its
+       own tables.
    * - R12
      - About 120 to 150 runs, with a serial chain of 21 lock-range runs of
        90 s, exceed the 30 minute aim and a bench's default time.
@@ -202,8 +203,9 @@ simulation, and are entered here as they held for the plan.
      - The band-select logic takes two values: the band-centre count for the
        code search and a separately programmed count of the present input
        frequency for the lock check.
-     - The logic is later work. The rule is entered in its description on the
-       pending list as ``band_select``.
+     - ``band_select`` takes ``centre_count`` and ``input_count``. The logic
+       bench's band-edge cases search on one count and check lock on the
+       other, and its wrong-count case must clear ``locked``.
    * - S3
      - The gate-source voltage is printed but no row fails on it. A 5 mA tail
        into 342 ohm can reach 0.9 V per side and over 1.7 V gate to source,
@@ -270,20 +272,28 @@ are listed in the following table.
        the locking range by about a third.
      - blocks the model row
      - The driven injectors' mean conductance enters the amplitude equation.
-     - The model is later work; it stands on the pending list.
+     - The model bench measures g0(A) and g_i(A) from the injectors driven
+       at two input phases, and the idle injectors' conductance for the
+       muted state. Its range (``model.range_ghz``) is judged by the goal
+       ``model_error_pct`` against the transistors' lock range of the same
+       run.
    * - R23
      - A model centred on the AC peak sits about two codes high.
      - blocks the model's sweep
      - The model takes w1 per code from the free-running transient.
-     - The model is later work; it stands on the pending list.
+     - The model bench prints ``low_ghz`` and ``high_ghz`` beside the range,
+       and the datasheet sets them against the lock-range bench's edges.
    * - R24
      - One counting window cannot tell a locked divider from one that
        free-runs within 0.1% of the input.
      - blocks the logic's purpose
      - Sixteen windows are accumulated and compared with 16 times the input
        count.
-     - The logic is later work; the rule is entered in ``band_select`` on
-       the pending list.
+     - The logic bench's case ``injection_cut`` programs the held code's
+       free-running count as ``input_count`` with the injection cut, and
+       ``locked`` must clear. The unit test's case at a whole free-running
+       count (967.0) stays in as a listed miss, because 16 windows resolve
+       only 1/16 count.
    * - R25
      - Extraction renumbers devices, so device probes read nothing, and a
        failed measurement kept an old value.

@@ -1,0 +1,628 @@
+.. ==============================================================================
+.. datasheet.rst  --  pass-third divide-by-two prescaler datasheet
+.. ==============================================================================
+
+=====================================================================
+pass-third: 24 GHz divide-by-two injection-locked prescaler, SG13G2
+=====================================================================
+
+1. Description
+==============
+
+pass-third divides a 24.00 to 24.25 GHz input by two for the first stage of
+a 24 GHz synthesizer on IHP SG13G2 at 1.2 V. An NMOS cross-coupled pair
+oscillates near 12.06 GHz in a tank with two parallel resonances, at the
+output frequency and at its third harmonic, so the drain waveform is squared.
+An NMOS and a PMOS injector across the drains are switched by the input and
+pull the oscillator into lock at exactly half the input frequency. A 3-bit
+switched capacitor bank sets the free-running frequency at each corner, and
+an open-drain differential buffer drives the next CML divider. The
+band-select logic finds the trim code at start-up from counts of the
+free-running output and then checks lock.
+
+::
+
+    inp,inn --> ilfd_inj --+                        +-- L2 --+
+                           +--> dp,dn (drains) -----+        +--> xp,xn (L1, centre tap at vdd)
+       ilfd_pair drains ---+     |      ^           +-- L3 --+      |
+       ilfd_pair gates  <--------|------|---------------------------+
+           ^ nbias               |   ilfd_trim <-- code0..2 <-- band_select <-- divided output / 512
+    iref --> ilfd_bias           +--> ilfd_buf --> outp,outn
+
+The drawn cell ``ilfd_core`` holds the pair, the injectors and the trim bank
+with their wiring. The inductors L1, L2 and L3 are lumped models outside the
+core, because the kit has no inductor model, and the buffer and the bias
+block are schematic subcircuits with estimated lead loads.
+
+2. Ports
+========
+
+The top cell ``ilfd`` has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - 24 GHz differential input, AC-coupled on chip, 0 dBm from 50 ohm a side
+   * - outp, outn
+     - out
+     - 12 GHz open-drain outputs into the CML divider input
+   * - code0, code1, code2
+     - in
+     - trim code, CMOS levels; a higher code adds capacitance and lowers the
+       frequency
+   * - iref
+     - in
+     - 500 uA bias current sunk from the supply side
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet is taken under the conditions of the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - Corners
+     - tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case passives),
+       fast_hot (ff, 1.32 V, 85 C, best-case passives)
+   * - Input
+     - sine of 0.4472 V peak a side in antiphase behind 50 ohm a side, 0 dBm
+       available from a 100 ohm differential source
+   * - Load
+     - 100 ohm (rppd) and 30 fF a side to vdd, the next CML divider's input
+   * - Bias
+     - IREF 500 uA
+   * - Held trim code
+     - 3 at tt, 1 at slow_cold, 5 at fast_hot, from the free-running sweep
+       of the extracted core (runs/trim.log)
+
+The divider counts as locked when, over the last 20 ns of a 30 ns run, the
+phase of each rising zero crossing of v(dp, dn) against half the input phase
+stays within a 10 degree band and no cycle slips.
+
+4. Electrical characteristics
+=============================
+
+The transistor figures below come from one ``signoff run signoff/ilfd.toml``
+of the extracted core (Magic's capacitance extraction of the drawn core with
+its fingers joined, build/extracted/ilfd_core.merged.spice, with the tank,
+buffer and bias schematic), recorded in runs/signoff_extracted.md and
+runs/bench_figures_extracted.md. The sign-off tool labels these rows "on the
+schematic" because the tank, buffer and bias have no layout. The model row
+comes from the envelope model of section 7, whose parameters are block runs
+at the same corner (``make lockmap``, runs/lockmap.log). The logic rows come
+from runs/logic.log and runs/flow.log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Lock at 24.125 GHz, held code
+     - locked
+     - locked
+     - locked
+     - locked
+     - extracted
+   * - Lock at 24.00 and 24.25 GHz, held code
+     - locked
+     - locked
+     - locked
+     - locked
+     - extracted
+   * - Locking range at a fixed code
+     - at least 1.2 GHz
+     - 3.00 GHz
+     - 3.28 GHz
+     - 2.78 GHz
+     - extracted
+   * - Mismatch samples locking at both band edges
+     - at least 9 of 10
+     -
+     - 10 of 10
+     -
+     - extracted
+   * - Buffer swing, worse band edge
+     - at least 300 mV
+     - 517 mV
+     - 583 mV
+     - 477 mV
+     - extracted
+   * - Lock time, worst of seven start phases
+     - at most 5 ns
+     - 0.31 ns
+     - 0.29 ns
+     - 0.33 ns
+     - extracted
+   * - Start-up to 90% of final amplitude
+     - at most 5 ns
+     - 1.89 ns
+     - 1.69 ns
+     - 2.31 ns
+     - extracted
+   * - Power, locked at band centre
+     - at most 18 mW at tt
+     - 16.4 mW
+     - 15.2 mW
+     - 18.3 mW
+     - extracted
+   * - Lock time against the core with L2 and L3 shorted (stretch)
+     - at most 0.5
+     - 0.67
+     -
+     -
+     - extracted
+   * - Model locking range at the fixed code
+     - within 15% of the transistors
+     - 3.15 GHz (5.1%)
+     - 3.42 GHz
+     - 2.99 GHz
+     - model
+   * - Failed checks of the band-select bench
+     - 0
+     - 0 of 11 cases
+     -
+     -
+     - RTL and model
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Setup and hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 4.64 and 0.12 ns
+     -
+     -
+     - routed block
+   * - Routing, DRC and antenna violations
+     - 0
+     - 0
+     -
+     -
+     - routed block
+
+The specification judges the locking range and the power at tt alone. The
+locking range at slow_cold and fast_hot comes from ``make lockrange-corners``
+(runs/lockrange_corners.log), and the power at fast_hot lies above 18 mW at
+1.32 V and 85 C, where the specification sets no limit. The locking range at
+tt runs from 22.68 to 25.68 GHz at code 3.
+
+The project adds the following rows on the same run, as checks of the
+design itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24 15 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - Loop gain at the fundamental
+     - at least 2.0
+     - 2.27
+     - fast_hot
+   * - Loop gain at the 36 GHz peak
+     - below 0
+     - -0.94
+     - fast_hot
+   * - Free-running output swing
+     - at least 300 mV
+     - 454 mV
+     - fast_hot
+   * - Gate-source voltage, locked and free-running
+     - at most 1.65 V
+     - 1.42 V
+     - slow_cold
+   * - Free-running start frequency
+     - 12.06 GHz +-10%
+     - 12.04 to 12.10 GHz
+     - all
+   * - L1 differential inductance
+     - 0.57 to 0.63 nH
+     - 0.576 nH
+     - all
+   * - f3/f1 over the eight codes
+     - 2.90 to 3.10
+     - 2.993 to 3.018
+     - all
+   * - C_D over its bound 4/(9 w1^2 L1h)
+     - at most 0.8
+     - 0.77
+     - fast_hot
+   * - Tail mirror error
+     - at most 10%
+     - 6.8%
+     - slow_cold
+
+5. Lock range and trim
+======================
+
+The free-running frequency falls by about 1.3% a code. The held code at
+each corner is the one whose free-running frequency lies nearest 12.0625 GHz,
+as the following table of the extracted core's sweep shows
+(runs/trim.log, transient of the whole divider).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10 14
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - Held
+   * - tt (GHz)
+     - 12.528
+     - 12.360
+     - 12.197
+     - 12.041
+     - 11.890
+     - 11.747
+     - 11.608
+     - 11.475
+     - 3
+   * - slow_cold (GHz)
+     - 12.280
+     - 12.098
+     - 11.925
+     - 11.758
+     - 11.597
+     - 11.445
+     - 11.299
+     - 11.158
+     - 1
+   * - fast_hot (GHz)
+     - 12.762
+     - 12.608
+     - 12.459
+     - 12.316
+     - 12.176
+     - 12.043
+     - 11.914
+     - 11.789
+     - 5
+
+The plot below gives the envelope model's locking range at every code and
+corner (``make lockmap``, runs/lockmap.log), with the held code in blue, the
+band in green and the extracted transistors' edges at the held code in red
+(tt from the sign-off run, slow_cold and fast_hot from
+runs/lockrange_corners.log). In the model every code locks over the whole
+band at tt and fast_hot, and codes 0 to 5 do at slow_cold, so the held code
+has several codes of margin on either side at every corner.
+
+.. image:: images/lockmap.png
+
+The model's edges at the held code are set against the extracted
+transistors' in the following table. The specification judges the model at
+tt alone, where the width agrees within 5.1%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 24 24 13 13
+
+   * - Corner
+     - Code
+     - Model (GHz)
+     - Transistors (GHz)
+     - Width error
+     - Edges apart
+   * - tt
+     - 3
+     - 22.53 to 25.69, 3.15
+     - 22.68 to 25.68, 3.00
+     - 5.1%
+     - 148, 6 MHz
+   * - slow_cold
+     - 1
+     - 22.53 to 25.95, 3.42
+     - 22.68 to 25.96, 3.28
+     - 4.4%
+     - 148, 4 MHz
+   * - fast_hot
+     - 5
+     - 22.61 to 25.60, 2.99
+     - 22.79 to 25.57, 2.78
+     - 7.6%
+     - 184, 26 MHz
+
+The model's lower edge lies 150 to 190 MHz below the transistors' at every
+corner and its upper edge within 30 MHz, so its window is slightly wide on
+the low side. The model drives the pair and the injectors with a sine, which
+leaves out the third harmonic at D and the common mode at twice the
+frequency on the tail, and its locked amplitude at band centre and tt is
+1.15 V, about 8% below the 1.26 V fundamental of v(dp, dn) in the centre run
+of the sign-off run.
+
+6. Performance over corners
+===========================
+
+The plot below gives the output swing, locked at the worse band edge and
+free-running, and the locking range at the held code over the corners.
+
+.. image:: images/corners.png
+
+7. Envelope model
+=================
+
+``model/ilfd_env.va`` is a generalised Adler model for OpenVAF, with the
+amplitude A of v(dp, dn) and the phase psi of the output against half the
+input as continuous states. Near the fundamental the tank is an admittance
+G_T + jS(w - w1), the pair gives G_m(A)A, and the driven injectors load the
+tank with g0(A) and inject g_i(A)A at twice psi:
+
+::
+
+    S dA/dt   = (G_m(A) - G_T - g0(A) + g_i(A) cos 2psi) A
+    dpsi/dt   = (w1 - dB(A)/S - w_in/2) - (g_i(A)/S) sin 2psi
+
+dB(A) is the injectors' susceptance at A less its value at the code's
+free-running amplitude, which w1 already holds. With the input muted, the
+idle injectors' conductance and susceptance take the place of the driven
+ones. Both states are integrals, and the model uses no event or delay
+function. The output frequency is w_in/2 + dpsi/dt.
+
+The model bench (``model``) takes every parameter from block runs at its own
+corner, and none is fitted to a lock range. The following table lists the
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Run
+   * - w1 per code
+     - 8 ns free-running transient of the whole divider on the extracted
+       core, at each code
+   * - S and G_T per code
+     - AC two-port of the divider at D and X at its operating point, with the
+       pair's drive removed
+   * - G_m(A)
+     - the pair driven at eight amplitudes on D, with the tank's X to D ratio
+       on X, less its own small-signal load
+   * - g0(A), g_i(A), dB(A)
+     - the injectors driven at the same amplitudes with the 0 dBm input at
+       twice the frequency, at two input phases, and idle
+   * - check
+     - G_m at 0.05 V over G_T is 2.37 at tt, against the tank bench's loop
+       gain of 2.43 at its AC peak; the free-running amplitude from the
+       tables is 0.950 V against the divider's 0.974 V
+
+The pair and injector runs use the schematic ``ilfd_pair`` and ``ilfd_inj``,
+while w1, S and G_T come from the extracted core. The model then runs every
+code from 20 to 28 GHz in 100 MHz steps, with five bisections of each edge,
+and prints ``range_ghz``, ``low_ghz`` and ``high_ghz`` at the held code.
+
+8. Start-up and lock time
+=========================
+
+The plot below gives v(outp, outn) from the start of the 100 ps supply ramp,
+with 1 mV on dp and no input, at each corner (startup bench of the sign-off
+run). The output reaches 90% of its final amplitude within 2.31 ns at every
+corner.
+
+.. image:: images/startup.png
+
+The plot below gives the output phase against its final value after the
+input is switched on with a 20 ps edge, for the seven start phases at tt
+(locktime bench of the sign-off run). The phase stays within 5 degrees of
+its final value from 0.31 ns on at the worst start phase.
+
+.. image:: images/locktime.png
+
+9. Layout of the core
+=====================
+
+``ilfd_core`` is drawn by ``layout/core.py`` with the kit's PCells. The pair
+is a common-centroid ABBA row of rfnmos cells with dummies, each injector is
+one multi-finger device on the axis, and every trim unit straddles the axis
+with its switch on it. D and X run on TopMetal2 to the upper edge, with a vdd
+line between each D bus and its X bus. The core is 23,000 um2. Its sign-off
+(``signoff run signoff/core.toml``, runs/checks_core.md) ended SIGNOFF PASS,
+with no DRC violation, LVS matched (95 devices and 12 ports) and f3/f1 of the
+extracted core within 0.019 of 3.
+
+.. image:: images/ilfd_core.png
+
+The drawn wiring carries 45.3 fF on dp, 43.0 fF on dn, 29.5 fF on xp,
+34.2 fF on xn and 2.0 fF from D to X (``make wiring``, runs/wiring.txt),
+above the budgets of 15, 20 and 1 fF. The tank was solved again around that
+wiring. Three recorded attempts (runs/wiring_attempts/record.md) reached
+37.4, 30.4 and 1.73 fF at best and are not adopted, because the device cells
+alone carry about 19 fF on dp and the D bus at least 15 fF in this
+floorplan.
+
+10. Band-select logic
+=====================
+
+``rtl/band_select.sv`` runs in the 100 MHz reference domain alone. Its ports
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clock
+     - in
+     - 1
+     - 100 MHz reference
+   * - reset_n
+     - in
+     - 1
+     - asynchronous reset, active low, released through two registers
+   * - divided
+     - in
+     - 1
+     - divider output after the following divide-by-512 chain, asynchronous
+   * - centre_count
+     - in
+     - 10
+     - free-running count of band centre, 965 for 12.0625 GHz
+   * - input_count
+     - in
+     - 10
+     - count of the input frequency in use, 960 to 970
+   * - code
+     - out
+     - 3
+     - trim code to the divider
+   * - mute
+     - out
+     - 1
+     - asks the synthesizer to hold the injection off
+   * - locked
+     - out
+     - 1
+     - lock check passed
+   * - done
+     - out
+     - 1
+     - search and lock check finished
+
+After reset the logic asserts ``mute`` with code 4 and counts the rising
+edges of ``divided``, through a two-stage synchroniser, over windows of 4096
+reference cycles. A count is f_out / 512 x 40.96 us. A binary search over the
+three code bits, in which a count above ``centre_count`` moves to a higher
+code, is followed by counts of both neighbours of its result, and the code
+whose count lies nearest ``centre_count`` is held. The logic then releases
+``mute``, lets one window pass while the divider pulls in, and accumulates
+16 windows without restarting. ``locked`` is set when the sum equals 16 times
+``input_count`` within one, because one window cannot tell a locked divider
+from one that free-runs within 0.1% of the input. ``done`` then rises, about
+860 us after reset.
+
+When the nearest code is an end code and the target lies beyond it by more
+than the count step to its inner neighbour, the logic holds that code,
+releases ``mute``, leaves ``locked`` clear and sets ``done`` without a lock
+check.
+
+The logic bench (``logic``, runs/logic.log) runs band_select in Icarus through
+d_cosim inside ngspice, around the envelope model with the block parameters
+of a tt run (tests/cases/logic_bench/model_tt.toml, written by
+``make model-case``). The model's output frequency drives a d_osc that stands
+for the divide-by-512 chain, and the code and the injection reach the model
+through bridges. Its 11 cases and their outcomes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Expected
+     - Held code and lock
+   * - band centre, 965
+     - code 3, locked
+     - code 3, locked
+   * - target at 24.00 GHz (960), input 24.00 GHz
+     - code 3, locked
+     - code 3, locked
+   * - target at 24.25 GHz (970), input 24.25 GHz
+     - code 2, locked
+     - code 2, locked
+   * - between codes 3 and 4, nearer each in turn
+     - code 3, then code 4
+     - code 3, then code 4
+   * - between codes 2 and 3, nearer each in turn
+     - code 2, then code 3
+     - code 2, then code 3
+   * - input_count wrong by 3
+     - code 3, not locked
+     - code 3, not locked
+   * - injection cut, input_count at the free-running count
+     - code 3, not locked
+     - code 3, not locked
+   * - target below code 7, above code 0
+     - end code, not locked
+     - end code, not locked
+
+A separate Icarus run applies reset with unknown inputs and finds no unknown
+output after it. The Icarus unit test (tests/test_band_select.py) runs the
+same kinds of case on count tables of its own, with a behavioural source in
+place of the model.
+
+The kit's stock OpenROAD flow routes band_select in about 1,330 cells and
+19,600 um2 (``python3 -m flow.run``, runs/flow.log). Timed on the routed
+block with a 5% derate at each corner alone, the worst setup slack is
+4.64 ns (slow) and the worst hold slack 0.12 ns (fast). Routing, antenna and
+DRC violations are zero. The DRC deck's 15 markers of global density rules
+are printed apart and not counted, because density holds for the chip after
+its fill and not for a block.
+
+11. Planted faults
+==================
+
+Each planted fault is a patch that the sign-off tool applies to a copy of the
+project, and each must fail its row. The faults are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Row that fails
+   * - opposed_inductor_halves
+     - both halves of L1 written from end to centre tap
+     - lock at band centre, tt
+   * - reference_unit_half_width
+     - the mirror's reference unit at half width, tails at twice their ratio
+     - tail mirror error; the model's range moves from 3.15 to 3.30 GHz and
+       its window down by 0.45 to 0.60 GHz (runs/model_fault.md)
+   * - neighbour_takes_farther_code
+     - the neighbour comparison keeps the farther code
+     - band-select bench, 13 failed checks
+   * - pair_gate_on_wrong_bus
+     - one pair gate stub on an outer half's bus
+     - LVS of the drawn core
+
+12. Not met and not checked
+===========================
+
+The following items are not met.
+
+- The drawn wiring misses its budgets on D, X and D to X (section 9). The
+  rows that the budgets protect, f3/f1 and C_D, are met.
+- The lock time against the core with L2 and L3 shorted is 0.67 of the
+  conventional core's, against the stretch target of 0.5.
+- The loop gain at the fundamental is 2.43 at tt, short of the plan's 2.5;
+  the row of at least 2.0 is met at every corner.
+- The unit test's case with the injection cut at a whole free-running count
+  (967.0) sets ``locked``. Sixteen windows resolve 1/16 count, so no count
+  of this kind can tell that case, and it stays in as a listed miss.
+
+The following checks were not run: antenna and density rules of the drawn
+core, current density of its strips by any tool, the gate resistance of the
+injectors on the extracted netlist (capacitance only), and the noise of the
+divider. The model's pair and injector runs use the schematic blocks.

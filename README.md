@@ -54,7 +54,7 @@ The rows of the specification measure as follows on the extracted core.
 |----------------------------|------------|----------|-----------|-----------|-----------|
 | Lock at 24.125 GHz         | locked     | locked   | locked    | locked    | centre    |
 | Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked    | band      |
-| Locking range, fixed code  | >= 1.2 GHz | 3.00 GHz | -         | -         | lockrange |
+| Locking range, fixed code  | >= 1.2 GHz | 3.00 GHz | (3.28 GHz)| (2.78 GHz)| lockrange |
 | Buffer swing, worse edge   | >= 300 mV  | 517 mV   | 583 mV    | 477 mV    | band      |
 | Lock time, worst of seven  | <= 5 ns    | 0.31 ns  | 0.29 ns   | 0.33 ns   | locktime  |
 | Start-up to 90%            | <= 5 ns    | (1.89 ns)| 1.69 ns   | (2.31 ns) | startup   |
@@ -63,7 +63,8 @@ The rows of the specification measure as follows on the extracted core.
 | Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.67 (missed) | - | - | harmonic |
 
 Figures in parentheses are printed at corners where the specification sets no
-row; the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
+row (the locking range there from `make lockrange-corners`,
+`runs/lockrange_corners.log`); the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
 specification does not judge it. The locking range runs from 22.68 to
 25.68 GHz at code 3.
 
@@ -110,14 +111,31 @@ passives.
 
 ![Drawn core](doc/images/ilfd_core.png)
 
-The envelope model, the band-select logic and the datasheet are not built
-yet. They stand on `signoff/pending`, which CI prints.
+The envelope model (`model/ilfd_env.va`) takes its parameters from block
+runs at its own corner and locks from 22.53 to 25.69 GHz at tt and code 3,
+3.15 GHz against the transistors' 3.00 GHz, 5.1% apart, so the goal
+`model_error_pct` (at most 15%) is met (`make lockmap`, `runs/lockmap.log`).
+The band-select logic (`rtl/band_select.sv`) passes the 11 cases of its bench
+around the model and its reset test (`runs/logic.log`), and the stock
+OpenROAD flow routes it with 4.64 ns of setup and 0.12 ns of hold slack at
+the slow and fast corners with a 5% derate and no routing, DRC or antenna
+violation (`runs/flow.log`); the 15 markers of the DRC deck's chip-level
+density rules are printed apart as `density_markers` and not counted, because
+density holds for the filled chip. The datasheet, `doc/datasheet.rst`, gives every row with
+the run that made it, the lock map over codes and corners, and what is not
+met.
+
+The drawn wiring misses its budgets after three recorded attempts
+(`runs/wiring_attempts/record.md`) and stays on `signoff/pending`, which CI
+prints.
 
 ## 3. Use
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with numpy,
-scipy and pytest, and `signoff`, the sign-off command of this machine, which
+PDK under `$PDK_ROOT`, KLayout with the kit's PCells, OpenVAF for the
+envelope model, Icarus Verilog (with ngspice's d_cosim library) for the
+logic, the stock OpenROAD flow under `$FLOW_HOME` with Yosys and OpenROAD,
+Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which
 runs the kit's KLayout DRC deck, Magic and netgen for the drawn core.
 `signoff` judges every row of the specification on the benches of this
 project, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands on
@@ -141,19 +159,33 @@ corner. `make sim CORNER=slow_cold` runs the centre bench at another corner.
 `runs/wiring.txt`, and `make crossings` runs the shortest benches at the
 crossings of the ranges, outside CI, into `runs/crossings.md`.
 
+`make model` compiles the envelope model into `build/model/ilfd_env.osdi`.
+`make lockmap` runs the model bench at each corner into `runs/lockmap.log`,
+`make lockrange-corners` runs the transistors' lock range at slow_cold and
+fast_hot into `runs/lockrange_corners.log`, and `make model-case` writes the
+tt parameters that the logic bench runs on. `make bench-record BENCH=logic`
+and `BENCH=flow` record the logic bench and the flow, and
+`make plots RUN=build/signoff/ilfd` draws the datasheet's plots from those
+records and the waveforms of a sign-off run.
+
 ## 4. Layout of the project
 
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
 | spice/     | one hand-written subcircuit for each block, the drawn core, the top cell and the comparison core |
+| model/     | Verilog-A envelope model for OpenVAF                              |
+| envelope/  | model bench: block runs for the model's parameters and its lock sweep |
+| rtl/       | band-select logic in SystemVerilog                                |
+| logic/     | logic bench around the model and the reset test                   |
+| flow/      | OpenROAD flow configuration, constraints and timing script of the logic |
 | layout/    | KLayout scripts that draw the pair, the injectors, the trim bank and the core, and the blocks' own extraction for make wiring |
-| scripts/   | finger joining and wiring sums of the extracted core, record helpers |
+| scripts/   | finger joining and wiring sums of the extracted core, record and plot helpers |
 | crossings/ | configuration of the crossing runs, outside CI                    |
-| benches/   | ngspice decks, the shared fixture and the stress script           |
+| benches/   | ngspice decks, the shared fixture, the stress script, the model's block decks and the logic's testbenches |
 | measure/   | measurement of lock, phase, swing, harmonics, lock time and start-up from wrdata files |
 | sweep/     | multi-run benches: lock range, lock time, harmonic comparison, trim sweep |
 | trim/      | held trim codes                                                   |
 | signoff/   | configurations of the divider and the drawn core, locked limits and the pending list |
 | tests/     | pytest tests, their cases, and the planted faults                 |
 | runs/      | records of design runs                                            |
-| doc/       | design review record and design notes                             |
+| doc/       | datasheet, its plots, design review record and design notes       |
