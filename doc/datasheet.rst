@@ -99,14 +99,16 @@ stays within a 10 degree band and no cycle slips.
 =============================
 
 The transistor figures below come from one ``signoff run signoff/ilfd.toml``
-of the extracted core (Magic's capacitance extraction of the drawn core with
-its fingers joined, build/extracted/ilfd_core.merged.spice, with the tank,
-buffer and bias schematic), recorded in runs/signoff_extracted.md and
-runs/bench_figures_extracted.md. The sign-off tool labels these rows "on the
+of the extracted core, made by ``.ci/run`` on a clean clone of cf7ac62 and
+recorded in runs/signoff_extracted.md and runs/bench_figures_extracted.md.
+The core in that run is Magic's capacitance extraction of the drawn core with
+its fingers joined (build/extracted/ilfd_core.merged.spice), and the tank,
+buffer and bias are schematic. The sign-off tool labels these rows "on the
 schematic" because the tank, buffer and bias have no layout. The model row
 comes from the envelope model of section 7, whose parameters are block runs
 at the same corner (``make lockmap``, runs/lockmap.log). The logic rows come
-from runs/logic.log and runs/flow.log.
+from runs/logic.log and runs/flow.log, and the same run printed the same
+figures for all of them.
 
 .. list-table::
    :header-rows: 1
