@@ -126,9 +126,19 @@ def time_corner(home, corner):
 # Violations
 # ------------------------------------------------------------------------------
 
+# An empty report reads as no violation, so the count is held against the
+# detailed router's own last total, and a log without one fails.
 def routing_violations():
     text = report("reports", "5_route_drc.rpt").read_text()
-    return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    listed = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    totals = re.findall(r"Number of violations = (\d+)\.",
+                        report("logs", "5_2_route.log").read_text())
+    if not totals:
+        raise FlowError("no violation total in the detailed routing log")
+    if int(totals[-1]) != listed:
+        raise FlowError(f"routing report lists {listed} violations, "
+                        f"the router counted {totals[-1]}")
+    return listed
 
 
 def antenna_violations():
