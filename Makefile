@@ -17,7 +17,7 @@ BLOCKS  := $(wildcard spice/ilfd_core.spice spice/ilfd_pair.spice spice/ilfd_inj
                      spice/ilfd_buf.spice spice/ilfd_bias.spice spice/ilfd_decap.spice)
 
 .PHONY: all layout extract model wiring picture sim test check signoff record trim \
-        injectors crossings model-case lockmap lockrange-corners bench-record plots clean
+        injectors crossings model-case lockmap lockrange-corners bench-record plots lock-window clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -125,6 +125,13 @@ bench-record: all
 
 plots:
 	$(PYTHON) scripts/plots.py --run $(RUN)/spec
+
+# The lock-range points near both edges rerun for 20 ns and judged under
+# shorter runs and windows, into runs/lock_window.md.
+lock-window: all
+	@mkdir -p runs
+	signoff sim $(CONFIG) lockrange --corner tt --out build/lock_window
+	$(PYTHON) -m sweep.window build/lock_window/spec/lockrange/tt > runs/lock_window.md
 
 crossings: all
 	@mkdir -p runs

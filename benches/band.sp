@@ -14,7 +14,7 @@ set wr_vecnames
 save v(xdut.dp) v(xdut.dn) v(outp) v(outn) v(inp) v(inn)
 
 * low edge
-tran 1p 20n 0 1p uic
+tran 1p 12n 0 1p uic
 let vd = v(xdut.dp) - v(xdut.dn)
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
@@ -23,7 +23,7 @@ wrdata band_low.dat vd vo vi
 * high edge
 alterparam fin = 24.25g
 reset
-tran 1p 20n 0 1p uic
+tran 1p 12n 0 1p uic
 let vd = v(xdut.dp) - v(xdut.dn)
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)

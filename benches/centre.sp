@@ -13,11 +13,11 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd)
 save v(xdut.xcore.tail) v(xdut.xcore.buffer_tail) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.nwell)
-tran 1p 20n 0 1p uic
+tran 1p 12n 0 1p uic
 
 * locked power
 let supply_power = -v(vdd) * i(vdd)
-meas tran power_w avg supply_power from=8n to=20n
+meas tran power_w avg supply_power from=6n to=12n
 let power_mw = 1000 * power_w
 echo "power_mw = $&power_mw"
 

@@ -44,7 +44,7 @@ echo "iref_down_mv = $&iref_mv"
 * Wake-up, both kick signs
 * ------------------------------------------------------------------------------
 save v(xdut.dp) v(xdut.dn) v(outp) v(outn) v(inp) v(inn)
-tran 1p 10n 0 1p
+tran 1p 8n 0 1p
 let vd = v(xdut.dp) - v(xdut.dn)
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
@@ -52,7 +52,7 @@ wrdata wake_plus.dat vd vo vi
 
 alterparam kick_sign = -1
 reset
-tran 1p 10n 0 1p
+tran 1p 8n 0 1p
 let vd = v(xdut.dp) - v(xdut.dn)
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)

@@ -1,4 +1,4 @@
-* supply  --  band edges and wake-up through a bond wire
+* supply  --  band edge and wake-up through a bond wire
 .include spice/ilfd.spice
 .include benches/rails_bondwire.spice
 .include benches/fixture.spice
@@ -19,26 +19,18 @@ op
 let corner_number = v(corner_tag)
 
 * ------------------------------------------------------------------------------
-* Band edges from the operating point, typical corner
+* Band edge from the operating point, typical corner
 * ------------------------------------------------------------------------------
-* Run only what the corner's row needs: the band edges at tt, the wake-up
-* at the other corners.
+* Run only what the corner's row needs: one band edge at tt, whose frequency
+* the row sets (so that the two edges run side by side), the wake-up at the
+* other corners.
 if corner_number < 0.5
-  tran 1p 20n 0 1p
+  tran 1p 12n 0 1p
   let vd = v(xdut.dp) - v(xdut.dn)
   let vo = v(outp) - v(outn)
   let vi = v(inp) - v(inn)
   let vs = v(vdd)
-  wrdata supply_low.dat vd vo vi vs
-
-  alterparam fin = 24.25g
-  reset
-  tran 1p 20n 0 1p
-  let vd = v(xdut.dp) - v(xdut.dn)
-  let vo = v(outp) - v(outn)
-  let vi = v(inp) - v(inn)
-  let vs = v(vdd)
-  wrdata supply_high.dat vd vo vi vs
+  wrdata supply_band.dat vd vo vi vs
 
 * ------------------------------------------------------------------------------
 * Wake-up from power-down at band centre
@@ -48,7 +40,7 @@ else
   alterparam pd_start = 1
   alterparam wake_time = 1n
   reset
-  tran 1p 10n 0 1p
+  tran 1p 8n 0 1p
   let vd = v(xdut.dp) - v(xdut.dn)
   let vo = v(outp) - v(outn)
   let vi = v(inp) - v(inn)

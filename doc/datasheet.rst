@@ -98,10 +98,14 @@ following table.
    * - Power-down
      - pd held low, except in the power-down and supply benches
 
-The divider counts as locked when, over the last 12 ns of a 20 ns run, the
+The divider counts as locked when, over the last 6 ns of a 12 ns run, the
 phase of each rising zero crossing of v(dp, dn) against half the input phase
-stays within a 10 degree band and no cycle slips (design note 29 gives the
-zone near a lock edge that this window cannot resolve).
+stays within a 10 degree band and no cycle slips. Near a lock edge this
+window cannot resolve a zone of about 10 MHz at the input on either side:
+outside the edge a slipping divider creeps less than 10 degrees in 6 ns, and
+inside it the divider may not have settled by 6 ns. Both zones lie within the
+lock-range search's 27.8 MHz resolution (design note 31; runs/lock_window.md,
+extracted macro).
 
 4. Electrical characteristics
 =============================
@@ -610,7 +614,7 @@ on its supply. The following table gives its figures in the sign-off run
    * - Lock at 24.00 and 24.25 GHz
      - locked
      - tt
-   * - Supply ripple, peak to peak, last 10 ns of the band runs
+   * - Supply ripple, peak to peak, last 6 ns of the band runs
      - 5.7 mV
      - tt
    * - Phase within 5 degrees of final after pd falls

@@ -359,3 +359,44 @@ fast_hot's, so the held code of the fast transistors lies two codes too high
 there. At tt's held code 4, which band select would choose at that crossing,
 the macro locks with 500 mV of swing. The code 6 case stays in the crossings
 record as a listed miss.
+
+31. Lock window of 4 ns settling misread the low edge
+=====================================================
+
+To bring the sign-off within 150 CPU-minutes, each lock run was shortened
+and its window cut with it. Runs of 14 ns judged over their last 10 ns, and
+12 ns over their last 8 ns, read the divider as slipping from 22.653 to
+22.683 GHz at tt, where a 20 ns run judged over 12 ns reads it as locked
+with under 0.3 degree of spread (runs/lock_window.md, extracted macro). The
+cause is the time before the window: the divider starts from rest, and
+near the low edge its start-up and pull-in took longer than 4 ns, so the
+range read 30 MHz narrower. The lock runs are now 12 ns long and judged over
+their last 6 ns, which leaves 6 ns to settle. That window read the 20 runs
+from 30 MHz inside to 60 MHz outside either edge as the 20/12 window did
+except one, 25.599 GHz, 10 MHz inside the high edge: its spread over the last 12 ns of 20 was 3.9 degrees,
+so it had not settled by 6 ns. Outside an edge, a 6 ns window passes a
+slipping divider as locked only within 9.3 MHz of the input edge (a phase
+creep of 10 degrees in 6 ns). Both zones lie within the lock-range search's
+27.8 MHz resolution, and the band edges lie more than 1.3 GHz inside the
+lock range at tt.
+
+32. Locktime branches by stop and resume failed
+===============================================
+
+The seven start phases of the lock-time bench share one free-running
+start. A run that stopped at 9.9 ns, set the phase and resumed failed with
+"timestep too small" on resuming. The bench now runs the start in
+ngspice's shared library and forks the process inside the external phase
+source's callback at 9.9 ns, before the input turns on at 10 ns: the
+parent runs on as the reference phase and each forked child takes one start
+phase. A forked branch matched a whole standalone run of the same phase
+within 2 mV of v(dp, dn).
+
+33. Shared library without the kit's models
+===========================================
+
+The first shared-library run of the lock-time bench found no model for the
+kit's devices. The shared library does not read ``.spiceinit`` from ``SPICE_USERINIT_DIR``,
+where signoff puts the lines that load the kit's OSDI models. The bench now
+reads that ``.spiceinit`` and runs its lines before it loads the deck, and
+fails when the file is missing.

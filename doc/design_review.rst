@@ -83,7 +83,7 @@ in the following table.
      - 5 ns of free running equals the start-up limit, so the injection edge
        can meet a growing oscillator at an undefined phase.
      - margin
-     - The oscillator free-runs for 12 ns before the edge. The start phases
+     - The oscillator free-runs for 10 ns before the edge. The start phases
        are set from the free-running crossings against the stable phase of a
        locked reference run.
      - locktime bench, and the lock-time tests on synthetic phase steps.
@@ -367,3 +367,34 @@ table.
      - The step stays at 1 ps. CI time comes from run counts.
      - time-step record in ``runs/timestep.md`` (1 ps against 0.25 ps:
        swing +0.05%, h3 +0.07 dB, lock time +0.8%, stretch ratio +2.7%).
+
+6. Fourth review
+================
+
+The fourth review read the signed-off macro, its records and the plan for
+the tank's buses. The case that this project has fixed so far is listed in
+the following table. The cases R31 and R33 to R38 stand on the pending list
+until their fixes are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A clean-clone sign-off of the drawn macro took 32.6 minutes and 212
+       CPU-minutes on 8 cores; on 2 cores that is at least 106 minutes of
+       simulation, against CI's 120-minute stop, and a time-out set on
+       8 cores can trip.
+     - CI
+     - Lock runs of 12 ns judged over 6 ns (design note 31), a lock-range
+       search of 18 runs, one free-running start forked into the seven
+       lock-time phases (design note 32), the supply bench's band edges run
+       side by side, worker pools sized from the cores the run may use, and
+       time-outs set for 2 cores.
+     - timed clean-clone runs on 8 and on 2 cores with the per-bench table
+       in runs/ci_time.md; lock window record in runs/lock_window.md.

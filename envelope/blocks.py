@@ -13,7 +13,8 @@ from measure import (MeasureError, ReadError, SettleError, WindowError,
                      mean_frequency, read_waveform, resolve_window)
 from measure.crossings import check_signal
 from measure.reader import read_text
-from sweep.deck import SweepError, divider_deck, environment, inline, run, simulate
+from sweep.deck import (SweepError, divider_deck, environment, inline, run, simulate,
+                        workers)
 
 PARALLEL_RUNS = 4
 CODES         = range(8)
@@ -349,7 +350,7 @@ def small_signal_control(frequency, gates):
 
 def in_parallel(jobs):
     """Call each job on at most PARALLEL_RUNS threads; results in order."""
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(min(PARALLEL_RUNS, workers())) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 

@@ -201,7 +201,7 @@ def figures():
     ranges = {code: model.lock_range(parameters, code, base / f"range{code}")
               for code in sorted(codes)}
     resolved = [resolve(case, parameters, ranges) for case in cases]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(min(WORKERS, len(os.sched_getaffinity(0)))) as pool:
         results = list(pool.map(lambda case: run(parameters, case, base), resolved))
 
     failures = 0

@@ -10,7 +10,7 @@ from .crossings import check_signal, resolve_window, rising_crossings
 from .errors import CrossingError, MeasureError
 from .phase import count_slips, relative_phase
 
-LOCK_SPAN = 12e-9
+LOCK_SPAN = 6e-9
 BAND_DEG = 10.0
 MIN_CROSSINGS = 20
 
@@ -30,7 +30,7 @@ def lock_test(t, v_out, v_in, start=None, stop=None, band_deg=BAND_DEG,
               min_crossings=MIN_CROSSINGS):
     """Locked if psi stays in band_deg, never slips, and output count is half input +-1.
 
-    Window: start to stop, default the last 12 ns of the data.
+    Window: start to stop, default the last 6 ns of the data.
     """
     t, v_out, v_in = check_signal(t, v_out, v_in)
     if not band_deg > 0:

@@ -18,7 +18,7 @@ from .swing import swing
 
 MIN_ROWS = 1000
 WAKE_EDGE = 1e-9          # wake_time of the powerdown and supply decks
-RIPPLE_SPAN = 10e-9
+RIPPLE_SPAN = 6e-9
 
 
 # ------------------------------------------------------------------------------
@@ -164,11 +164,11 @@ def powerdown(report, folder):
 
 
 def supply(report, folder):
-    """Band edges and ripple at tt, or the wake-up elsewhere, through the bond wire."""
-    edges = [os.path.join(folder, f"supply_{edge}.dat") for edge in ("low", "high")]
+    """Band edge and ripple at tt, or the wake-up elsewhere, through the bond wire."""
+    banding = os.path.join(folder, "supply_band.dat")
     waking = os.path.join(folder, "supply_wake.dat")
-    if not any(os.path.exists(path) for path in edges + [waking]):
-        report.fail("input", f"{folder}: no supply_low, supply_high or supply_wake file")
+    if not any(os.path.exists(path) for path in (banding, waking)):
+        report.fail("input", f"{folder}: no supply_band or supply_wake file")
         return
 
     if os.path.exists(waking):
@@ -186,35 +186,24 @@ def supply(report, folder):
                 report.fail("wake_droop_mv", "no supply samples both sides of the wake edge")
         return
 
-    verdicts, ripples = [], []
-    for edge, path in zip(("low", "high"), edges):
-        wave = report.attempt(
-            f"supply_{edge}.dat", lambda: read_waveform(path, ("vs",), MIN_ROWS))
-        if wave is None:
-            verdicts.append(None)
-            continue
-        t = wave.time
-        lock = report.attempt(
-            f"locked_{edge}", lambda: lock_test(t, wave["vd"], wave["vi"]))
-        verdicts.append(None if lock is None else lock.locked)
-        if lock is not None:
-            report.figure(f"locked_{edge}", int(lock.locked), 0)
+    wave = report.attempt(
+        "supply_band.dat", lambda: read_waveform(banding, ("vs",), MIN_ROWS))
+    if wave is None:
+        report.fail("locked", "no lock verdict")
+        report.fail("ripple_mv", "no supply ripple")
+        return
+    t = wave.time
+    lock = report.attempt("locked", lambda: lock_test(t, wave["vd"], wave["vi"]))
+    if lock is not None:
+        report.figure("locked", int(lock.locked), 0)
 
-        def ripple():
-            start, stop = resolve_window(t, None, None, RIPPLE_SPAN)
-            window = wave["vs"][(t >= start) & (t <= stop)]
-            return float(window.max() - window.min())
-        level = report.attempt(f"ripple_mv ({edge})", ripple)
-        if level is not None:
-            ripples.append(level)
-    if any(verdict is None for verdict in verdicts):
-        report.fail("locked_both", "a band edge has no lock verdict")
-    else:
-        report.figure("locked_both", int(all(verdicts)), 0)
-    if len(ripples) == 2:
-        report.figure("ripple_mv", max(ripples) * 1e3, 3)
-    else:
-        report.fail("ripple_mv", "a band edge has no supply ripple")
+    def ripple():
+        start, stop = resolve_window(t, None, None, RIPPLE_SPAN)
+        window = wave["vs"][(t >= start) & (t <= stop)]
+        return float(window.max() - window.min())
+    level = report.attempt("ripple_mv", ripple)
+    if level is not None:
+        report.figure("ripple_mv", level * 1e3, 3)
 
 
 BENCHES = {"centre": centre, "band": band, "startup": startup_bench,

@@ -13,7 +13,7 @@ from measure import MeasureError, read_waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-RUN_NS = 20.0
+RUN_NS = 12.0
 
 
 class SweepError(Exception):
@@ -34,8 +34,12 @@ def environment():
 
 
 def workers():
-    """Parallel ngspice runs, one thread each, one a core up to eight."""
-    return max(1, min(8, os.cpu_count() or 1))
+    """Parallel ngspice runs, one thread each, one a core up to eight.
+
+    Count the cores that this process may run on: under taskset,
+    os.cpu_count() still reports every core of the machine.
+    """
+    return max(1, min(8, len(os.sched_getaffinity(0))))
 
 
 # ------------------------------------------------------------------------------

@@ -8,16 +8,16 @@ from measure import lock_test
 
 from .deck import SweepError, divider_deck, report, run_all, sine_source
 
-CENTRE_GHZ = 24.125
-COARSE_GHZ = 0.25
-COARSE_POINTS = 16
-SPLITS = 3
-REFINEMENTS = 2
-REACH_GHZ = 4.0
+CENTRE_GHZ    = 24.125
+COARSE_GHZ    = 0.5
+COARSE_POINTS = 8
+EXTENSION     = 2
+ROUND_SPLITS  = (3, 3, 2)
+REACH_GHZ     = 4.0
 
 
 def locked_at(frequencies, tag, top="ilfd"):
-    """Lock verdict of one 30 ns run at each input frequency (GHz)."""
+    """Lock verdict of one lock run at each input frequency (GHz)."""
     jobs = [(f"{tag}_{index:02d}_{frequency:.5f}",
              divider_deck(f"lockrange {frequency:.5f} GHz", sine_source(),
                           {"fin": f"{frequency}g"}, top=top))
@@ -35,38 +35,41 @@ def locked_at(frequencies, tag, top="ilfd"):
 # Coarse grid
 # ------------------------------------------------------------------------------
 # Run the whole coarse grid at once, so that one round brackets both edges of
-# a range of up to 3.5 GHz. The range is the run of locked points that holds
-# the centre, or the longest run when the centre itself does not lock. A run
-# that reaches the end of the grid extends it on that side.
+# a range of up to 4 GHz. The grid straddles the centre by half a step, so
+# that eight points fill eight cores. The range is the run of locked points
+# that holds the point nearest the centre, or the longest run when that point
+# does not lock. A run that reaches the end of the grid extends it on that
+# side.
 
 def coarse(top="ilfd"):
     """Sorted coarse frequencies and verdicts that bracket both edges."""
     grid = {}
     steps = list(range(-(COARSE_POINTS // 2), COARSE_POINTS - COARSE_POINTS // 2))
     while True:
-        frequencies = [CENTRE_GHZ + step * COARSE_GHZ for step in steps]
+        frequencies = [CENTRE_GHZ + (step + 0.5) * COARSE_GHZ for step in steps]
         for frequency, verdict in zip(frequencies,
                                       locked_at(frequencies, "coarse", top)):
             grid[round(frequency, 6)] = verdict
         ordered = sorted(grid)
         span = locked_span(ordered, [grid[f] for f in ordered])
         if span is None:
-            raise SweepError("no coarse point locks")
+            raise SweepError(f"no coarse point locks (a range under {COARSE_GHZ} GHz "
+                             "can fall between points)")
         first, last = span
         lowest, highest = min(grid_steps(grid)), max(grid_steps(grid))
         steps = []
         if first == 0:
-            steps += [lowest - 1 - k for k in range(SPLITS)]
+            steps += [lowest - 1 - k for k in range(EXTENSION)]
         if last == len(ordered) - 1:
-            steps += [highest + 1 + k for k in range(SPLITS)]
+            steps += [highest + 1 + k for k in range(EXTENSION)]
         if not steps:
             return ordered, [grid[f] for f in ordered], span
-        if max(abs(step) for step in steps) * COARSE_GHZ > REACH_GHZ:
+        if max(abs(step + 0.5) for step in steps) * COARSE_GHZ > REACH_GHZ:
             raise SweepError(f"lock extends beyond +-{REACH_GHZ} GHz of centre")
 
 
 def grid_steps(grid):
-    return [round((frequency - CENTRE_GHZ) / COARSE_GHZ) for frequency in grid]
+    return [round((frequency - CENTRE_GHZ) / COARSE_GHZ - 0.5) for frequency in grid]
 
 
 def locked_span(frequencies, verdicts):
@@ -91,8 +94,9 @@ def locked_span(frequencies, verdicts):
 # ------------------------------------------------------------------------------
 # Refinement, both edges at once
 # ------------------------------------------------------------------------------
+# Splits of 3, 3 and 2 take each 500 MHz bracket to 27.8 MHz in ten runs.
 
-def split(inside, outside, splits=SPLITS):
+def split(inside, outside, splits):
     """Points that cut the bracket from inside to outside into equal parts."""
     return [inside + (outside - inside) * k / splits for k in range(1, splits)]
 
@@ -117,8 +121,8 @@ def lock_range(top="ilfd"):
     frequencies, _, (first, last) = coarse(top)
     low = (frequencies[first], frequencies[first - 1])
     high = (frequencies[last], frequencies[last + 1])
-    for round_index in range(REFINEMENTS):
-        low_points, high_points = split(*low), split(*high)
+    for round_index, splits in enumerate(ROUND_SPLITS):
+        low_points, high_points = split(*low, splits), split(*high, splits)
         verdicts = locked_at(low_points + high_points, f"refine{round_index}", top)
         low = narrow(*low, low_points, verdicts[:len(low_points)])
         high = narrow(*high, high_points, verdicts[len(low_points):])

@@ -76,8 +76,8 @@ def test_locked(t, psi):
     assert result.locked
     assert result.spread_deg < 0.05
     assert result.slips == 0
-    assert abs(result.input_crossings - 289.5) <= 1
-    assert abs(result.output_crossings - 144.75) <= 1
+    assert abs(result.input_crossings - 144.75) <= 1
+    assert abs(result.output_crossings - 72.4) <= 1
 
 
 @pytest.mark.parametrize("wander, locked", [(8.0, True), (12.0, False)])
@@ -101,8 +101,8 @@ def test_locked_at_wrap_boundary(t):
 
 def test_frequency_offset_fails(t):
     v_in = 0.3 * np.sin(2 * np.pi * F_IN * t)
-    # one beat cycle in the 12 ns window
-    v_out = np.sin(2 * np.pi * (F_IN / 2 + 1 / 12e-9) * t)
+    # one beat cycle in the 6 ns window
+    v_out = np.sin(2 * np.pi * (F_IN / 2 + 1 / 6e-9) * t)
     result = lock_test(t, v_out, v_in)
     assert not result.locked
     assert result.spread_deg == pytest.approx(360.0, abs=10.0)
@@ -114,12 +114,12 @@ def test_free_running_far_fails(t):
     v_out = np.sin(2 * np.pi * 11.0e9 * t)
     result = lock_test(t, v_out, v_in)
     assert not result.locked
-    assert result.output_crossings == pytest.approx(132, abs=1)
+    assert result.output_crossings == pytest.approx(66, abs=1)
 
 
 @pytest.mark.parametrize("duration", [0.5e-9, 0.17e-9])
 def test_one_output_cycle_slip_fails(t, duration):
-    slip = 2 * np.pi * np.clip((t - 20e-9) / duration, 0, 1)
+    slip = 2 * np.pi * np.clip((t - 26e-9) / duration, 0, 1)
     v_in = 0.3 * np.sin(2 * np.pi * F_IN * t)
     v_out = np.sin(np.pi * F_IN * t - slip)
     result = lock_test(t, v_out, v_in)
@@ -129,7 +129,7 @@ def test_one_output_cycle_slip_fails(t, duration):
 
 
 def test_half_slip_to_other_state_fails(t):
-    slip = np.pi * np.clip((t - 20e-9) / 0.3e-9, 0, 1)
+    slip = np.pi * np.clip((t - 26e-9) / 0.3e-9, 0, 1)
     v_in = 0.3 * np.sin(2 * np.pi * F_IN * t)
     v_out = np.sin(np.pi * F_IN * t + slip)
     result = lock_test(t, v_out, v_in)
@@ -157,7 +157,7 @@ def test_lock_errors(t):
     with pytest.raises(WindowError):
         lock_test(t, v_out, v_in, start=5e-9, stop=31e-9)
     with pytest.raises(WindowError):
-        lock_test(t[t < 10e-9], v_out[t < 10e-9], v_in[t < 10e-9])
+        lock_test(t[t < 5e-9], v_out[t < 5e-9], v_in[t < 5e-9])
     with pytest.raises(CrossingError):
         lock_test(t, np.full_like(t, 0.2), v_in)
 

@@ -254,16 +254,15 @@ def test_powerdown_truncated(capsys, tmp_path, t10, write_wrdata):
     assert status == 1 and "wake_lock_ns" not in figures
 
 
-def test_supply_band_and_ripple(capsys, tmp_path, t30, write_wrdata):
+@pytest.mark.parametrize("offset, locked", [(0.0, 1), (50e6, 0)])
+def test_supply_band_and_ripple(capsys, tmp_path, t30, write_wrdata, offset, locked):
     vs = 1.2 + 2.5e-3 * np.sin(2 * np.pi * F_IN * t30)
-    for edge, offset in (("low", 0.0), ("high", 50e6)):
-        phase = 2 * np.pi * (F_IN / 2 + offset) * t30
-        write_wrdata(tmp_path / f"supply_{edge}.dat", t30, vd=np.sin(phase),
-                     vo=0.4 * np.sin(phase), vi=0.3 * np.sin(2 * np.pi * F_IN * t30), vs=vs)
+    phase = 2 * np.pi * (F_IN / 2 + offset) * t30
+    write_wrdata(tmp_path / "supply_band.dat", t30, vd=np.sin(phase),
+                 vo=0.4 * np.sin(phase), vi=0.3 * np.sin(2 * np.pi * F_IN * t30), vs=vs)
     status, figures, err = _run(capsys, "supply", "--dir", str(tmp_path))
     assert status == 0 and err == ""
-    assert figures["locked_low"] == 1 and figures["locked_high"] == 0
-    assert figures["locked_both"] == 0
+    assert figures["locked"] == locked
     assert figures["ripple_mv"] == pytest.approx(5.0, abs=0.05)
 
 
@@ -281,9 +280,12 @@ def test_supply_no_files(capsys, tmp_path):
     assert status == 1 and not figures and "no supply" in err
 
 
-def test_supply_one_edge_missing(capsys, tmp_path, t30, write_wrdata):
+def test_supply_band_truncated(capsys, tmp_path, t30, write_wrdata):
     phase = np.pi * F_IN * t30
-    write_wrdata(tmp_path / "supply_low.dat", t30, vd=np.sin(phase), vo=np.sin(phase),
+    path = tmp_path / "supply_band.dat"
+    write_wrdata(path, t30, vd=np.sin(phase), vo=np.sin(phase),
                  vi=np.sin(2 * phase), vs=np.full_like(t30, 1.2))
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2].rsplit("\n", 1)[0] + "\n1.0e-9 0.1")
     status, figures, err = _run(capsys, "supply", "--dir", str(tmp_path))
-    assert status == 1 and "locked_both" not in figures and "ripple_mv" not in figures
+    assert status == 1 and "locked" not in figures and "ripple_mv" not in figures

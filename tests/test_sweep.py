@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import Waveform, relative_phase
-from sweep import locktime
+from sweep import lockrange, locktime
 from sweep.lockrange import locked_span, narrow, split
 
 # ------------------------------------------------------------------------------
@@ -61,6 +61,44 @@ def test_narrow(inside, outside, points, verdicts, expected):
 
 
 # ------------------------------------------------------------------------------
+# Whole search
+# ------------------------------------------------------------------------------
+# A synthetic divider that locks between two known edges stands in for the
+# runs. The search must land within its resolution inside each edge and
+# count its runs.
+
+@pytest.mark.parametrize("low_edge, high_edge, runs", [
+    (22.65, 25.57, 18),
+    (21.10, 26.61, 24),
+    (23.70, 24.00, 18),
+])
+def test_search_brackets_known_edges(monkeypatch, low_edge, high_edge, runs):
+    asked = []
+
+    def fake_locked_at(frequencies, tag, top="ilfd"):
+        asked.extend(frequencies)
+        return [low_edge <= frequency <= high_edge for frequency in frequencies]
+
+    monkeypatch.setattr(lockrange, "locked_at", fake_locked_at)
+    low, high, width = lockrange.lock_range()
+    resolution = lockrange.COARSE_GHZ / 18
+    assert low_edge <= low < low_edge + resolution + 1e-9
+    assert high_edge - resolution - 1e-9 < high <= high_edge
+    assert width == pytest.approx(high - low)
+    assert len(asked) == runs
+
+
+@pytest.mark.parametrize("low_edge, high_edge", [(0.0, 99.0), (23.93, 24.31)])
+def test_search_refuses_range_past_reach_or_between_points(monkeypatch, low_edge, high_edge):
+    def fake_locked_at(frequencies, tag, top="ilfd"):
+        return [low_edge <= frequency <= high_edge for frequency in frequencies]
+
+    monkeypatch.setattr(lockrange, "locked_at", fake_locked_at)
+    with pytest.raises(lockrange.SweepError):
+        lockrange.lock_range()
+
+
+# ------------------------------------------------------------------------------
 # Start phases
 # ------------------------------------------------------------------------------
 # A synthetic reference: the output free-runs at f_free up to the edge, then
@@ -111,3 +149,87 @@ def test_start_phases_refuse_short_free_run():
     wave = Waveform(path="synthetic", time=t, columns={"vd": vd, "vo": vd, "vi": vi})
     with pytest.raises(Exception, match="free-running"):
         locktime.start_phases(wave)
+
+
+# ------------------------------------------------------------------------------
+# Long run on demand
+# ------------------------------------------------------------------------------
+# Runs stand in as their stop times. A start phase that has not settled in
+# the short run must run again to the long stop, and one that has not settled
+# there either must fail the bench.
+
+def fake_runs(monkeypatch, settled_by_ns):
+    stops = []
+
+    def fake_deck(tag, phase_deg, top, stop_ns=locktime.STOP_NS):
+        return (tag, stop_ns)
+
+    def fake_branch_runs(top):
+        stops.extend([locktime.STOP_NS] * (1 + len(locktime.ERRORS_DEG)))
+        return (Wave(("reference", locktime.STOP_NS)),
+                {error: Wave((f"error {error} deg", locktime.STOP_NS))
+                 for error in locktime.ERRORS_DEG})
+
+    def fake_run_all(jobs):
+        stops.extend(deck[1] for _, deck in jobs)
+        return [Wave(deck) for _, deck in jobs]
+
+    def fake_lock_time(t, v_out, v_in, t_edge):
+        tag, stop_ns = t
+        needed = settled_by_ns.get(tag, 0.3)
+        if needed + 2.0 > stop_ns - locktime.EDGE_NS:
+            raise locktime.SettleError(f"{tag}: not settled by {stop_ns} ns")
+        return needed * 1e-9
+
+    class Wave:
+        def __init__(self, deck):
+            self.time, self.columns = deck, {}
+
+        def __getitem__(self, name):
+            return None
+
+    monkeypatch.setattr(locktime, "deck", fake_deck)
+    monkeypatch.setattr(locktime, "branch_runs", fake_branch_runs)
+    monkeypatch.setattr(locktime, "run_all", fake_run_all)
+    monkeypatch.setattr(locktime, "start_phases", lambda wave: [0.0] * 7)
+    monkeypatch.setattr(locktime, "free_frequency", lambda wave: 12.06e9)
+    monkeypatch.setattr(locktime, "lock_time", fake_lock_time)
+    return stops
+
+
+def test_unsettled_start_phase_runs_long(monkeypatch):
+    stops = fake_runs(monkeypatch, {"error 40 deg": 3.5, "error 40 deg, long": 3.5})
+    worst, each, _ = locktime.worst_lock_times()["ilfd"]
+    assert worst == pytest.approx(3.5e-9)
+    assert each[4] == pytest.approx(3.5e-9) and each[0] == pytest.approx(0.3e-9)
+    assert stops.count(locktime.LONG_STOP_NS) == 1
+    assert stops.count(locktime.STOP_NS) == 8
+
+
+def test_start_phase_unsettled_in_long_run_fails(monkeypatch):
+    fake_runs(monkeypatch, {"error 60 deg": 5.5, "error 60 deg, long": 5.5})
+    with pytest.raises(locktime.SettleError):
+        locktime.worst_lock_times()
+
+
+# ------------------------------------------------------------------------------
+# Lock window record
+# ------------------------------------------------------------------------------
+
+def test_window_grid_straddles_both_edges():
+    from sweep import window
+    points = window.frequencies(22.65, 25.57)
+    low = [p for p in points if p < 24]
+    high = [p for p in points if p > 24]
+    assert len(low) == len(high) == window.INSIDE + window.OUTSIDE + 1
+    assert min(low) == pytest.approx(22.65 - window.OUTSIDE * window.STEP_GHZ)
+    assert max(high) == pytest.approx(25.57 + window.OUTSIDE * window.STEP_GHZ)
+
+
+def test_window_deck_sets_frequency_and_length():
+    from sweep import window
+    text = "* t\n.param fin=22.6g\n.control\ntran 1p 12.0n 0 1p uic\n.endc\n"
+    deck = window.deck_at(text, 22.7)
+    assert ".param fin=22.7g" in deck and "tran 1p 20n 0 1p uic" in deck
+    with pytest.raises(SystemExit):
+        window.deck_at("* t\n.control\n.endc\n", 22.7)

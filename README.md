@@ -68,8 +68,8 @@ The rows of the specification measure as follows on the extracted macro.
 Figures in parentheses are printed at corners where the specification sets
 no row; the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
 specification does not judge it. The locking range runs from 22.65 to
-25.57 GHz at code 4. A lock run is 20 ns long and judged over its last
-12 ns (design note 29 gives the zone near a lock edge that this cannot
+25.57 GHz at code 4. A lock run is 12 ns long and judged over its last
+6 ns (design note 31 gives the zone near a lock edge that this cannot
 resolve).
 
 The project's own rows hold the checks that the plan and its reviews add, on
@@ -160,7 +160,8 @@ on 8 cores.
 
 ## 3. Use
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
+The project needs these tools on the machine: ngspice 45 and its shared
+library `libngspice.so.0` (for the lock-time bench), with the IHP SG13G2
 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, OpenVAF for the
 envelope model, Icarus Verilog (with ngspice's d_cosim library) for the
 logic, the stock OpenROAD flow under `$FLOW_HOME` with Yosys and OpenROAD,
