@@ -111,7 +111,7 @@ extracted macro).
 =============================
 
 The figures below come from one ``signoff run signoff/ilfd.toml`` of the
-extracted macro, made by ``.ci/run`` on a clean clone of 1d4fc14 and recorded
+extracted macro, made by ``.ci/run`` on a clean clone of 64e424f and recorded
 in runs/signoff_extracted.md and runs/bench_figures_extracted.md. The macro
 in that run is Magic's capacitance extraction of the drawn ``ilfd_core``
 with its thin-oxide fingers joined (build/extracted/ilfd_core.merged.spice),
@@ -163,7 +163,7 @@ at the same corner in the same run. The logic rows come from the same run
      - extracted
    * - Lock time, worst of seven start phases
      - at most 5 ns
-     - 0.32 ns
+     - 0.31 ns
      - 0.29 ns
      - 0.33 ns
      - extracted
@@ -181,7 +181,7 @@ at the same corner in the same run. The logic rows come from the same run
      - extracted
    * - Lock time against the divider with L2 and L3 shorted (stretch)
      - at most 0.5
-     - 0.71
+     - 0.69
      -
      -
      - extracted
@@ -286,7 +286,7 @@ design itself.
      - tt
    * - Lock after pd falls through the bond wire
      - at most 5 ns
-     - 1.99 ns
+     - 2.00 ns
      - slow_cold
 
 The loop gain at the fundamental is 2.54 at tt and 2.62 at slow_cold. At tt
@@ -481,7 +481,7 @@ corner.
 The plot below gives the output phase against its final value after the
 input is switched on with a 20 ps edge, for the seven start phases at tt
 (locktime bench of the sign-off run). The phase stays within 5 degrees of
-its final value from 0.32 ns on at the worst start phase.
+its final value from 0.31 ns on at the worst start phase.
 
 .. image:: images/locktime.png
 
@@ -618,7 +618,7 @@ on its supply. The following table gives its figures in the sign-off run
      - 5.7 mV
      - tt
    * - Phase within 5 degrees of final after pd falls
-     - 1.99 ns
+     - 2.00 ns
      - slow_cold
    * - Supply droop after pd falls
      - 51 mV
@@ -786,11 +786,9 @@ The following items are not met.
 - The estimated inductance of the D and X buses lowers f3/f1 by about 11% on
   schematic blocks (section 9). The buses have not been shortened, and the
   capacitance-only extraction on which the rows are met does not see it.
-- The lock time against the divider with L2 and L3 shorted is 0.71 of the
+- The lock time against the divider with L2 and L3 shorted is 0.69 of the
   conventional one's, against the stretch target of 0.5.
-- The power at tt is 16.44 mW, 0.02 mW above the earlier core's 16.42 mW,
-  and the whole sign-off run takes 29 minutes and 184 CPU-minutes on
-  8 cores, above the 25 minutes and 155 CPU-minutes aimed at.
+- The power at tt is 16.45 mW, 0.03 mW above the earlier core's 16.42 mW.
 - At the crossing of ff, 1.32 V and 85 C with worst-case passives, the macro
   does not lock at fast_hot's held code 6; it locks at tt's held code 4,
   which band select would choose there (runs/crossings.md).

@@ -373,10 +373,10 @@ near the low edge its start-up and pull-in took longer than 4 ns, so the
 range read 30 MHz narrower. The lock runs are now 12 ns long and judged over
 their last 6 ns, which leaves 6 ns to settle. That window read the 20 runs
 from 30 MHz inside to 60 MHz outside either edge as the 20/12 window did
-except one, 25.599 GHz, 10 MHz inside the high edge: its spread over the last 12 ns of 20 was 3.9 degrees,
-so it had not settled by 6 ns. Outside an edge, a 6 ns window passes a
-slipping divider as locked only within 9.3 MHz of the input edge (a phase
-creep of 10 degrees in 6 ns). Both zones lie within the lock-range search's
+except one, 25.599 GHz, 10 MHz inside the high edge: its spread over the
+last 12 ns of 20 was 3.9 degrees, so it had not settled by 6 ns. Outside an
+edge, a 6 ns window passes a slipping divider as locked only within 9.3 MHz
+of the input edge (a phase creep of 10 degrees in 6 ns). Both zones lie within the lock-range search's
 27.8 MHz resolution, and the band edges lie more than 1.3 GHz inside the
 lock range at tt.
 

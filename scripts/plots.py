@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import read_waveform, relative_phase  # noqa: E402
+from sweep.locktime import EDGE_NS  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 HELD = {"tt": 3, "slow_cold": 1, "fast_hot": 5}
 BAND_GHZ = (24.00, 24.25)
-EDGE_NS = 12.0
 SIZE = (6.4, 3.6)
 DPI = 100
 SECTION = re.compile(r"^# command\.log (\w+)$")
@@ -187,7 +187,7 @@ def plot_startup(run, output):
 def plot_locktime(run, output):
     """Output phase after the injection edge for the seven start phases."""
     fig, axis = plt.subplots(figsize=SIZE)
-    folders = sorted((run / "locktime" / "tt").glob("ilfd_error*"))
+    folders = sorted((run / "locktime" / "tt" / "ilfd_branches").glob("error*"))
     if len(folders) != 7:
         raise PlotError(f"{len(folders)} locktime runs at tt, seven wanted")
     for folder in folders:
@@ -197,7 +197,7 @@ def plot_locktime(run, output):
         final = track.psi_deg[track.times >= track.times[-1] - 2e-9].mean()
         axis.plot((track.times - EDGE_NS * 1e-9) * 1e9, track.psi_deg - final,
                   marker=".", markersize=3, linewidth=0.8,
-                  label=folder.name.replace("ilfd_error", "") + " deg")
+                  label=folder.name.replace("error", "") + " deg")
     axis.axhspan(-5, 5, color="tab:green", alpha=0.2)
     axis.set_xlim(0, 2)
     axis.set_xlabel("time from injection edge (ns)")

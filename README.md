@@ -40,7 +40,7 @@ order.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/ilfd.toml` of the
-extracted macro, made by `.ci/run` on a clean clone of 1d4fc14: `ilfd_core`
+extracted macro, made by `.ci/run` on a clean clone of 64e424f: `ilfd_core`
 is Magic's extraction of `build/gds/ilfd_core.gds`, the whole active divider
 with its buffer, bias and decoupling, with capacitance only and its
 thin-oxide fingers joined (`build/extracted/ilfd_core.merged.spice`, made by
@@ -59,11 +59,11 @@ The rows of the specification measure as follows on the extracted macro.
 | Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked    | band      |
 | Locking range, fixed code  | >= 1.2 GHz | 2.92 GHz | -         | -         | lockrange |
 | Buffer swing, worse edge   | >= 300 mV  | 492 mV   | 549 mV    | 458 mV    | band      |
-| Lock time, worst of seven  | <= 5 ns    | 0.32 ns  | 0.29 ns   | 0.33 ns   | locktime  |
+| Lock time, worst of seven  | <= 5 ns    | 0.31 ns  | 0.29 ns   | 0.33 ns   | locktime  |
 | Start-up to 90%            | <= 5 ns    | (1.96 ns)| 1.70 ns   | (2.32 ns) | startup   |
 | Mismatch, both edges       | >= 9 of 10 | -        | 10 of 10  | -         | band      |
 | Power, locked              | <= 18 mW   | 16.4 mW  | (15.3 mW) | (18.3 mW) | centre    |
-| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.71 (missed) | - | - | harmonic |
+| Lock time against L2, L3 shorted (stretch) | <= 0.5 | 0.69 (missed) | - | - | harmonic |
 
 Figures in parentheses are printed at corners where the specification sets
 no row; the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
@@ -92,7 +92,7 @@ the same run.
 | Tail current, pd high, IREF on       | <= 1 uA      | 0.68 uA   | fast_hot  |
 | Lock after pd falls, worse kick sign | <= 5 ns      | 2.02 ns   | slow_cold |
 | Band edges, vdd through 1 nH and 0.5 ohm | locked   | locked    | tt        |
-| Lock after pd falls through 1 nH     | <= 5 ns      | 1.99 ns   | slow_cold |
+| Lock after pd falls through 1 nH     | <= 5 ns      | 2.00 ns   | slow_cold |
 
 The loop gain at the fundamental is 2.54 (tt), 2.62 (slow_cold) and 2.37
 (fast_hot). The wake-up after `pd` falls takes 1.63, 2.02 and 1.81 ns, and
@@ -155,8 +155,9 @@ met.
 
 The drawn wiring misses its budgets after three recorded attempts
 (`runs/wiring_attempts/record.md`) and stays on `signoff/pending`, which CI
-prints. The whole `.ci/run` took 29 minutes of wall time and 184 CPU-minutes
-on 8 cores.
+prints. A clean-clone `.ci/run` of 64e424f took 15.8 minutes of wall time and
+105 CPU-minutes on 8 cores, and 50 minutes pinned to 2 cores
+(`runs/ci_time.md`).
 
 ## 3. Use
 
@@ -188,6 +189,12 @@ corner. `make sim CORNER=slow_cold` runs the centre bench at another corner.
 `make wiring` writes the extracted wiring of D, X and nbias to
 `runs/wiring.txt`, and `make crossings` runs the shortest benches at the
 crossings of the ranges, outside CI, into `runs/crossings.md`.
+`make lock-window` reruns the lock-range points near both edges for 20 ns and
+judges them under shorter windows (`runs/lock_window.md`).
+`.ci/timed_run CLONE [CORES]` runs `.ci/run` on a clean clone under
+`/usr/bin/time`, pinned to CORES if given, and `python3 .ci/cpu_table.py CLONE`
+tables its CPU minutes by bench and each run's wall time against its time-out
+(`runs/ci_time.md`).
 
 `make model` compiles the envelope model into `build/model/ilfd_env.osdi`.
 `make lockmap` runs the model bench at each corner into `runs/lockmap.log`,

@@ -7,7 +7,7 @@
 | locked_both | 1 | 1 | 1 |
 | locked_high | 1 | 1 | 1 |
 | locked_low | 1 | 1 | 1 |
-| swing_mv | 492.15 | 549.36 | 457.90 |
+| swing_mv | 492.14 | 549.34 | 457.89 |
 
 ## bias
 
@@ -32,14 +32,14 @@
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| f_out_ghz | 12.06250 | 12.06250 | 12.06250 |
+| f_out_ghz | 12.06247 | 12.06244 | 12.06249 |
 | gate_source_v | 1.38032 | 1.39609 | 1.43437 |
-| h3_dbc | -26.74 | -25.65 | -27.67 |
+| h3_dbc | -26.75 | -25.66 | -27.67 |
 | locked | 1 | 1 | 1 |
-| power_mw | 16.4441 | 15.2671 | 18.2872 |
+| power_mw | 16.4484 | 15.2726 | 18.2885 |
 | stress_v | 1.48028 | 1.51107 | 1.46414 |
-| swing_mv | 493.47 | 551.33 | 458.57 |
-| well_current_ua | 0.364715 | 0.459659 | 0.415517 |
+| swing_mv | 493.45 | 551.31 | 458.57 |
+| well_current_ua | 0.0970494 | 0.257929 | 0.124076 |
 | well_forward_v | 0.534301 | 0.54715 | 0.522361 |
 
 ## flow
@@ -63,11 +63,11 @@
 
 | Figure | tt |
 |---|---|
-| f_free_ghz_conventional | 12.0305 |
-| f_free_ghz_harmonic | 12.0045 |
-| lock_ns_conventional | 0.4477 |
-| lock_ns_harmonic | 0.3160 |
-| lock_ratio | 0.7059 |
+| f_free_ghz_conventional | 12.0307 |
+| f_free_ghz_harmonic | 12.0047 |
+| lock_ns_conventional | 0.4476 |
+| lock_ns_harmonic | 0.3091 |
+| lock_ratio | 0.6907 |
 
 ## lockrange
 
@@ -81,7 +81,7 @@
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| lock_ns | 0.3160 | 0.2908 | 0.3323 |
+| lock_ns | 0.3091 | 0.2929 | 0.3337 |
 
 ## logic
 
@@ -212,9 +212,9 @@
 | pair_tail_ua | 0.00672559 | 1.86913E-05 | 0.405592 |
 | standby_ua | 0.0104182 | 8.18242E-05 | 0.620862 |
 | tail_ua | 0.0112272 | 3.12783E-05 | 0.676885 |
-| wake_lock_minus_ns | 1.4227 | 1.8650 | 1.8083 |
-| wake_lock_ns | 1.6266 | 2.0170 | 1.8083 |
-| wake_lock_plus_ns | 1.6266 | 2.0170 | 1.7628 |
+| wake_lock_minus_ns | 1.5425 | 1.8668 | 1.8087 |
+| wake_lock_ns | 1.6287 | 2.0190 | 1.8087 |
+| wake_lock_plus_ns | 1.6287 | 2.0190 | 1.7633 |
 
 ## startup
 
@@ -230,14 +230,12 @@
 
 ## supply
 
-| Figure | tt | slow_cold |
-|---|---|---|
-| locked_both | 1 |  |
-| locked_high | 1 |  |
-| locked_low | 1 |  |
-| ripple_mv | 5.745 |  |
-| wake_droop_mv |  | 51.21 |
-| wake_lock_ns |  | 1.9940 |
+| Figure | tt_fin_24.00g | tt_fin_24.25g | slow_cold |
+|---|---|---|---|
+| locked | 1 | 1 |  |
+| ripple_mv | 5.220 | 5.745 |  |
+| wake_droop_mv |  |  | 51.21 |
+| wake_lock_ns |  |  | 1.9965 |
 
 ## tank
 

@@ -4,7 +4,7 @@ Verdict: SIGNOFF PASS core.
 
 | Check | Status | Item | Item status | Text |
 |---|---|---|---|---|
-| lock | n/a |  |  |  |
+| lock | pass | files | pass | 0 of 1 locked files are missing or changed |
 | drc | pass | ilfd_core | pass | no violation |
 | lvs | pass | ilfd_core | pass | 113 devices and 15 ports match |
 | pex | pass | ilfd_core | pass | 1519 fF and 44 resistors of wiring in build/signoff/core/netlists/ilfd_core.spice |

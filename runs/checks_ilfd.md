@@ -4,7 +4,8 @@ Verdict: SIGNOFF PASS ilfd.
 
 | Check | Status | Item | Item status | Text |
 |---|---|---|---|---|
-| lock | n/a |  |  |  |
+| lock | pass | files | pass | 0 of 1 locked files are missing or changed |
+| lock | pass | limits | pass | 0 locked limits files of this name are not included |
 | logic | n/a |  |  |  |
 | liberty | n/a |  |  |  |
 | arcs | n/a |  |  |  |
@@ -15,10 +16,10 @@ Verdict: SIGNOFF PASS ilfd.
 | spec | pass | band_high | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | spec | pass | lock_range | pass | 2.9167 GHz (at least 1.2) at tt |
 | spec | pass | mismatch_yield | pass | 1 (at least 0.9) at slow_cold, mean of 10 samples |
-| spec | pass | swing | pass | 457.9 mV (at least 300) at fast_hot; 3 values from 457.9 to 549.36 |
-| spec | pass | lock_time | pass | 0.3323 ns (at most 5) at fast_hot; 3 values from 0.2908 to 0.3323 |
+| spec | pass | swing | pass | 457.89 mV (at least 300) at fast_hot; 3 values from 457.89 to 549.34 |
+| spec | pass | lock_time | pass | 0.3337 ns (at most 5) at fast_hot; 3 values from 0.2929 to 0.3337 |
 | spec | pass | startup | pass | 1.6991 ns (at most 5) at slow_cold |
-| spec | pass | power | pass | 16.4441 mW (at most 18) at tt |
+| spec | pass | power | pass | 16.4484 mW (at most 18) at tt |
 | spec | pass | logic_bench | pass | 0 (at most 0) at tt |
 | spec | pass | logic_reset | pass | 0 (at most 0) at tt |
 | spec | pass | flow_setup | pass | 4.642 ns (at least 0) at tt |
@@ -38,9 +39,9 @@ Verdict: SIGNOFF PASS ilfd.
 | spec | pass | mirror_ratio | pass | 7.5476 % (at most 10) at slow_cold; 3 values from 4.0784 to 7.5476 |
 | spec | pass | standby_current | pass | 0.620862 uA (at most 2) at fast_hot; 3 values from 8.1824e-05 to 0.62086 |
 | spec | pass | powerdown_tails | pass | 0.676885 uA (at most 1) at fast_hot; 3 values from 3.1278e-05 to 0.67688 |
-| spec | pass | wake_lock | pass | 2.017 ns (at most 5) at slow_cold; 3 values from 1.6266 to 2.017 |
-| spec | pass | supply_band | pass | 1 (at least 1) at tt |
-| spec | pass | supply_wake | pass | 1.994 ns (at most 5) at slow_cold |
+| spec | pass | wake_lock | pass | 2.019 ns (at most 5) at slow_cold; 3 values from 1.6287 to 2.019 |
+| spec | pass | supply_band | pass | 1 (at least 1) at tt fin=24.00g; 2 values from 1 to 1 |
+| spec | pass | supply_wake | pass | 1.9965 ns (at most 5) at slow_cold |
 | rebuilt | n/a |  |  |  |
 | goals | pass | model_error_pct | pass | 6.9256 (at most 15) |
 | faults | pass | neighbour_takes_farther_code | pass | caught by spec:logic_bench: 13 (at most 0) at tt |

@@ -8,11 +8,11 @@
 | Locks at 24.25 GHz, 0 dBm, the corner's held code | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Continuous input locking range at a fixed code, 0 dBm | at least 1.2 | 2.9167 | GHz | tt | 2.9167 | 2.9167 | met on the schematic |
 | Share of mismatch samples locking at both band edges, held code | at least 0.9 | 1 |  | slow_cold, mean of 10 samples | 1 | 1 | met on the schematic |
-| Buffer output into 100 ohm and 30 fF per side, peak differential, worse band edge | at least 300 | 457.9 | mV | fast_hot | 457.9 | 549.36 | met on the schematic |
-| Phase within 5 degrees of final, worst of seven start phases, band centre | at most 5 | 0.3323 | ns | fast_hot | 0.2908 | 0.3323 | met on the schematic |
+| Buffer output into 100 ohm and 30 fF per side, peak differential, worse band edge | at least 300 | 457.89 | mV | fast_hot | 457.89 | 549.34 | met on the schematic |
+| Phase within 5 degrees of final, worst of seven start phases, band centre | at most 5 | 0.3337 | ns | fast_hot | 0.2929 | 0.3337 | met on the schematic |
 | Free-running start-up to 90% of final amplitude | at most 5 | 1.6991 | ns | slow_cold | 1.6991 | 1.6991 | met on the schematic |
-| Core, buffer and bias from the supply, locked at band centre | at most 18 | 16.444 | mW | tt | 16.444 | 16.444 | met on the schematic |
-| Lock time against the same core with L2 and L3 shorted | at most 0.5 | 0.7059 |  | tt | 0.7059 | 0.7059 | missed on the schematic (stretch) |
+| Core, buffer and bias from the supply, locked at band centre | at most 18 | 16.448 | mW | tt | 16.448 | 16.448 | met on the schematic |
+| Lock time against the same core with L2 and L3 shorted | at most 0.5 | 0.6907 |  | tt | 0.6907 | 0.6907 | missed on the schematic (stretch) |
 | Envelope-model locking range at the fixed code of lock_range | no limit | 3.1187 | GHz | tt | 3.1187 | 3.1187 | measured on the schematic (stretch) |
 | Failed checks of the self-checking band-select bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -33,6 +33,6 @@
 | Worse tail current error against its ratio (pair 15, buffer 10 x IREF), at rest and running | at most 10 | 7.5476 | % | slow_cold | 4.0784 | 7.5476 | met on the schematic |
 | Current from vdd in power-down with IREF off | at most 2 | 0.62086 | uA | fast_hot | 8.1824e-05 | 0.62086 | met on the schematic |
 | Pair and buffer tail current in power-down with IREF left on | at most 1 | 0.67688 | uA | fast_hot | 3.1278e-05 | 0.67688 | met on the schematic |
-| Phase within 5 degrees of final after pd falls, band centre, worse kick sign | at most 5 | 2.017 | ns | slow_cold | 1.6266 | 2.017 | met on the schematic |
-| Locks at both band edges with vdd through the bond wire, from the operating point | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase within 5 degrees of final after pd falls, vdd through the bond wire | at most 5 | 1.994 | ns | slow_cold | 1.994 | 1.994 | met on the schematic |
+| Phase within 5 degrees of final after pd falls, band centre, worse kick sign | at most 5 | 2.019 | ns | slow_cold | 1.6287 | 2.019 | met on the schematic |
+| Locks at each band edge with vdd through the bond wire, from the operating point | at least 1 | 1 |  | tt fin=24.00g | 1 | 1 | met on the schematic |
+| Phase within 5 degrees of final after pd falls, vdd through the bond wire | at most 5 | 1.9965 | ns | slow_cold | 1.9965 | 1.9965 | met on the schematic |
