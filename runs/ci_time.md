@@ -22,7 +22,10 @@ The run of 64e424f on 8 cores meets the CI budget of 150 CPU-minutes and
 25 minutes (pass-third architecture, section 11.2) and the 120 and 20 aimed
 at; the run on 2 cores finishes in 50 minutes, within the 100 minutes
 allowed. Both runs of 64e424f print the same figure for every row and
-every bench figure.
+every bench figure. A later clean-clone run of 324a23b on 8 cores, which
+changes only records, documents and this table's script, took 13.8 minutes
+and 90.4 CPU-minutes with the same row table, so the CPU time of one
+configuration varies by about 15% from run to run on this machine.
 
 The before run shares the machine with the 2-core run, so its wall time is
 no measure of 8 cores; the clean-clone run of 737561f on 8 cores that the
