@@ -146,7 +146,7 @@ schematic.
 Magic writes each finger of a drawn multi-finger device as its own
 transistor. A centre run of that netlist took about five times the 114 s of
 the same run with the fingers joined, which would have put CI far past
-30 minutes. `scripts/merge_fingers.py` joins parallel fingers back into one
+30 minutes. `layout/merge_fingers.py` joins parallel fingers back into one
 device with ng fingers, summing widths, areas and perimeters and keeping
 every wiring capacitor; `make extract` runs it after Magic, and both
 configurations simulate the joined netlist. Its tests hold a known case.

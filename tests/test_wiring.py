@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 from merge_fingers import NetlistError  # noqa: E402
 from wiring import capacitors, figures  # noqa: E402
 
@@ -54,16 +54,16 @@ def test_port_without_capacitor_fails():
 
 
 def test_command_prints_and_fails():
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), str(CASE)],
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "wiring.py"), str(CASE)],
                           capture_output=True, text=True)
     assert done.returncode == 0 and "wiring_d_x_ff = 0.750" in done.stdout
-    missing = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), "/nonexistent"],
+    missing = subprocess.run([sys.executable, str(ROOT / "layout" / "wiring.py"), "/nonexistent"],
                              capture_output=True, text=True)
     assert missing.returncode != 0 and "=" not in missing.stdout
 
 
 def test_other_cell_by_name():
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "wiring.py"), "--cell", "other", str(CASE)],
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "wiring.py"), "--cell", "other", str(CASE)],
                           capture_output=True, text=True)
     assert done.returncode == 0 and "wiring_dp_ff = 100.000" in done.stdout
     assert "wiring_xp_ff" not in done.stdout

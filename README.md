@@ -213,16 +213,15 @@ records and the waveforms of a sign-off run.
 | model/     | Verilog-A envelope model for OpenVAF                              |
 | envelope/  | model bench: block runs for the model's parameters and its lock sweep |
 | rtl/       | band-select logic in SystemVerilog                                |
-| logic/     | logic bench around the model and the reset test                   |
+| logic/     | logic bench around the model, the reset test, and the writer of its model case |
 | flow/      | OpenROAD flow configuration, constraints, fill and timing scripts of the logic, and its density helper |
-| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank, the buffer, the bias, the decoupling and the macro, its LEF writer, and the blocks' own extraction for make wiring |
-| scripts/   | finger joining and wiring sums of the extracted core, record and plot helpers |
+| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank, the buffer, the bias, the decoupling and the macro, its LEF writer, the blocks' own extraction for make wiring, the finger joiner and the wiring sums of the extracted macro |
 | crossings/ | configuration of the crossing runs, outside CI                    |
 | benches/   | ngspice decks, the shared fixture and its rails (ramped, held, through a bond wire), the stress script, the model's block decks and the logic's testbenches |
 | measure/   | measurement of lock, phase, swing, harmonics, lock time and start-up from wrdata files |
-| sweep/     | multi-run benches: lock range, lock time, harmonic comparison, trim sweep |
+| sweep/     | multi-run benches: lock range, lock time, harmonic comparison, trim sweep, lock window, and the lock range of a patched variant |
 | trim/      | held trim codes                                                   |
 | signoff/   | configurations of the divider and the drawn core, locked limits and the pending list |
 | tests/     | pytest tests, their cases, and the planted faults                 |
-| runs/      | records of design runs                                            |
-| doc/       | datasheet, its plots, design review record and design notes       |
+| runs/      | records of design runs, and the helpers that tabulate a sign-off run's figures and checks |
+| doc/       | datasheet, its plots and their script, design review record and design notes |

@@ -5,7 +5,7 @@
 The architecture, section 8, budgets the drawn wiring at 15 fF per side on D,
 20 fF per side on X and 1 fF from D to X. Three attempts were made, each one
 commit on top of the one before. The figures are Magic's wiring capacitance
-from `make wiring`: `scripts/wiring.py` on the extracted core, and on the pair
+from `make wiring`: `layout/wiring.py` on the extracted core, and on the pair
 and the injectors extracted alone. C_D comes from
 `signoff sim signoff/core.toml tank --corner CORNER`, with the tank, the trim
 bank's sizes and the held codes left as they were committed.
