@@ -12,12 +12,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS     := build/gds/ilfd_core.gds
 LEF     := build/lef/ilfd_core.lef
 NETLIST := build/extracted/ilfd_core.merged.spice
-DRAWN   := $(wildcard layout/*.py)
+DRAWN   := $(filter-out layout/merge_fingers.py layout/wiring.py layout/bus_%.py,$(wildcard layout/*.py))
 BLOCKS  := $(wildcard spice/ilfd_core.spice spice/ilfd_pair.spice spice/ilfd_inj.spice spice/ilfd_trim.spice \
                      spice/ilfd_buf.spice spice/ilfd_bias.spice spice/ilfd_decap.spice)
 
 .PHONY: all layout extract model wiring picture sim test check signoff record trim \
-        injectors crossings model-case lockmap lockrange-corners bench-record plots lock-window clean
+        injectors crossings model-case lockmap lockrange-corners bench-record plots lock-window bus-inductance macro-leads em clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -132,6 +132,70 @@ lock-window: all
 	@mkdir -p runs
 	signoff sim $(CONFIG) lockrange --corner tt --out build/lock_window
 	$(PYTHON) -m sweep.window build/lock_window/spec/lockrange/tt > runs/lock_window.md
+
+# Series inductance of the drawn D and X buses from the layout, the loads
+# behind each bus segment from the short variant (each tap on its own node),
+# and the tank of the distributed variant against the short one with the
+# carried L_eq in its leads, all at tt on schematic blocks, into build/bus/.
+# The runs with inductance miss the f3/f1 rows, so make goes on past their
+# status and checks that each wrote its log.
+BUS    := build/bus
+LEAD_D ?= 39.1p
+LEAD_X ?= 28.3p
+bus-inductance: all
+	@mkdir -p $(BUS)
+	$(PYTHON) layout/bus_inductance.py $(GDS) --json $(BUS)/shield.json --return shield > /dev/null
+	$(PYTHON) layout/bus_inductance.py $(GDS) --json $(BUS)/opposite.json > /dev/null
+	$(PYTHON) layout/bus_variant.py $(BUS)/opposite.json $(BUS)/short --short
+	$(PYTHON) layout/bus_variant.py $(BUS)/opposite.json $(BUS)/distributed
+	signoff sim $(BUS)/short.toml bus_loads --corner tt --schematic --out $(BUS)/out_short
+	$(PYTHON) layout/bus_variant.py $(BUS)/opposite.json --equivalent $(BUS)/out_short/spec/bus_loads/tt/run.log \
+	  --write-loads runs/bus_loads.toml
+	$(PYTHON) layout/bus_inductance.py $(GDS) --loads runs/bus_loads.toml > $(BUS)/taps.md
+	-signoff sim $(BUS)/short.toml tank --corner tt --schematic --out $(BUS)/out_short_tank
+	-signoff sim $(BUS)/distributed.toml tank --corner tt --schematic --out $(BUS)/out_distributed
+	-signoff sim $(BUS)/short.toml tank --corner tt --schematic --at tank_lead_d=$(LEAD_D) \
+	  --at tank_lead_x=$(LEAD_X) --out $(BUS)/out_carried
+	test -f $(BUS)/out_short_tank/spec/tank/tt/run.log && test -f $(BUS)/out_distributed/spec/tank/tt/run.log
+	ls $(BUS)/out_carried/spec/tank/tt_tank_lead_*/run.log
+
+# The extracted macro at tt with the carried L_eq in the tank's leads: tank,
+# band and lock range, into build/bus/macro_*. The tank bench of the core's
+# own configuration reads an ideal core of known C_D through the same leads.
+macro-leads: all
+	-signoff sim $(CONFIG) tank --corner tt --at tank_lead_d=$(LEAD_D) --at tank_lead_x=$(LEAD_X) \
+	  --out $(BUS)/macro_tank
+	-signoff sim $(CONFIG) band --corner tt --samples 0 --at tank_lead_d=$(LEAD_D) \
+	  --at tank_lead_x=$(LEAD_X) --out $(BUS)/macro_band
+	-signoff sim $(CONFIG) lockrange --corner tt --at tank_lead_d=$(LEAD_D) --at tank_lead_x=$(LEAD_X) \
+	  --out $(BUS)/macro_lockrange
+	signoff sim tests/cases/tank/ideal_core.toml tank --corner tt --at tank_lead_d=$(LEAD_D) \
+	  --at tank_lead_x=$(LEAD_X) --out $(BUS)/ideal_tank
+	ls $(BUS)/macro_tank/spec/tank/tt_*/run.log $(BUS)/macro_band/spec/band/tt_*/run.log \
+	  $(BUS)/macro_lockrange/spec/lockrange/tt_*/command.log
+
+# Palace on the drawn D and X buses with their vias and the blocks' wiring
+# down to where each block connects, outside CI, in a virtual environment of
+# its own, into runs/em_buses.md. The two bus runs take about 40 minutes on
+# 3 processes.
+EM      := build/em
+EM_VENV := $(EM)/venv
+EM_NP   ?= 3
+EM_RUNS := $(EM)/check/shorted/palace_model/buses_check_data \
+           $(EM)/check/open/palace_model/buses_check_data \
+           $(EM)/palace_model/buses_D_data $(EM)/palace_model/buses_X_data
+em: $(GDS)
+	python3 -m venv $(EM_VENV)
+	$(EM_VENV)/bin/pip install -q -r em/requirements.txt
+	$(PYTHON) em/cut.py $(GDS) $(EM)
+	$(PYTHON) em/pair.py $(EM)/check
+	$(EM_VENV)/bin/python em/model.py D $(EM)
+	$(EM_VENV)/bin/python em/model.py X $(EM)
+	$(EM_VENV)/bin/python em/model.py check $(EM)/check/shorted
+	$(EM_VENV)/bin/python em/model.py check $(EM)/check/open
+	for data in $(EM_RUNS); do em/solve.sh $(EM_VENV)/bin/palace $(EM_NP) $$data || exit 1; done
+	$(PYTHON) em/read.py runs/em_buses.md $(EM)/check $(EM)/palace_model/buses_D_data \
+	  $(EM)/palace_model/buses_X_data
 
 crossings: all
 	@mkdir -p runs

@@ -16,14 +16,25 @@ Id      xdut.dn xdut.dp dc 0 ac 1
 Ix      xdut.xn xdut.xp dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Tank inductors alone, D leads open
+* Tank alone, with the divider's leads
 * ------------------------------------------------------------------------------
-Xcoil   cdp cdn cxp cxn vdd                    ilfd_tank
+* Name the lead parameters here. signoff refuses --at for a parameter that the
+* deck never names, and the divider's tank is a cell outside the deck.
+Xtank   tdp tdn txp txn vdd                    ilfd_tank lead_d={tank_lead_d} lead_x={tank_lead_x}
+Itd     tdn     tdp     dc 0 ac 0
+Itx     txn     txp     dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Tank inductors alone, leads zeroed
+* ------------------------------------------------------------------------------
+Xcoil   cdp cdn cxp cxn vdd                    ilfd_tank lead_d=0 lead_x=0
+Icd     cdn     cdp     dc 0 ac 0
 Il1     cxn     cxp     dc 0 ac 1
 
 .control
 set num_threads=1
-save v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(cxp) v(cxn)
+save v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(tdp) v(tdn) v(txp) v(txn)
+save v(cdp) v(cdn) v(cxp) v(cxn)
 let vdd_v = @vdd[dc]
 set vdd_v = "$&vdd_v"
 set ratio_min = 100
@@ -66,18 +77,38 @@ foreach code -1 0 1 2 3 4 5 6 7
 * extraction renumbers them. Impedances are differential, twice the half
 * circuit.
   alter @id[acmag] = 1
+  alter @itd[acmag] = 1
+  alter @icd[acmag] = 1
   alter @ix[acmag] = 0
+  alter @itx[acmag] = 0
+  alter @il1[acmag] = 0
   ac lin 4201 2g 44g
   let vd = v(xdut.dp) - v(xdut.dn)
   let vx = v(xdut.xp) - v(xdut.xn)
+  let td = v(tdp) - v(tdn)
+  let tx = v(txp) - v(txn)
+  let cd = v(cdp) - v(cdn)
+  let cx = v(cxp) - v(cxn)
   set drive_d = $curplot
   alter @id[acmag] = 0
+  alter @itd[acmag] = 0
+  alter @icd[acmag] = 0
   alter @ix[acmag] = 1
+  alter @itx[acmag] = 1
+  alter @il1[acmag] = 1
   ac lin 4201 2g 44g
   let vd2 = v(xdut.dp) - v(xdut.dn)
   let vx2 = v(xdut.xp) - v(xdut.xn)
+  let td2 = v(tdp) - v(tdn)
+  let tx2 = v(txp) - v(txn)
+  let cd2 = v(cdp) - v(cdn)
+  let cx2 = v(cxp) - v(cxn)
   let vd1 = {$drive_d}.vd
   let vx1 = {$drive_d}.vx
+  let td1 = {$drive_d}.td
+  let tx1 = {$drive_d}.tx
+  let cd1 = {$drive_d}.cd
+  let cx1 = {$drive_d}.cx
 
 * pair drive from X
   let det = vd1*vx2 - vd2*vx1
@@ -116,9 +147,21 @@ foreach code -1 0 1 2 3 4 5 6 7
   let gmz_36 = mean(gmz*at3) / mean(at3)
   let g_tank_ms = 1000 * mean(g_tank*at1) / mean(at1)
 
-* C_D per side is the D shunt of the passive pi. It counts the pair's cross
-* gate-drain cap twice, so the bound check is pessimistic.
-  let c_d = mean(2*imag(ypdd + yxd)/(2*pi*freq)*at1) / mean(at1)
+* tank alone, and its coil with the leads zeroed
+  let dett = td1*tx2 - td2*tx1
+  let ytdd = tx2/dett
+  let ytxd = -tx1/dett
+  let detc = cd1*cx2 - cd2*cx1
+  let ycdd = cx2/detc
+  let ycxd = -cx1/detc
+
+* C_D per side is the D shunt of the core's own pi, the measured two-port
+* less the tank's, because a shunt read through inductive leads reads low.
+* The D lead load stays in C_D, as in its budget, and is the whole D shunt of
+* the coil with its leads zeroed. C_D counts the pair's cross gate-drain cap
+* twice, so the bound check is pessimistic.
+  let shunt_d = ydd - ytdd + yxd - ytxd + ycdd + ycxd
+  let c_d = mean(2*imag(shunt_d)/(2*pi*freq)*at1) / mean(at1)
   let c_d_ff = c_d*1e15
   let c_d_bound = c_d / (4/(9*(2*pi*f1)^2*$l1_half))
 

@@ -537,12 +537,52 @@ solved around that wiring. Three recorded attempts on the earlier core
 are not adopted, because the device cells alone carry about 19 fF on dp and
 the D bus at least 15 fF in this floorplan.
 
-The capacitance-only extraction sees no inductance on the buses. Estimated
-at 0.47 to 0.63 pH/um from their drawn lengths and spacings, and lumped
-between the schematic blocks at tt, the bus inductance lowers f3/f1 from
-3.17 to 2.82 and the lock range from 3.44 to 3.08 GHz (runs/bus_inductance.md,
-schematic blocks). The buses have not been shortened, and this stands on the
-pending list.
+The signed-off rows see no inductance on the buses, because the extraction
+is of capacitance only and the tank's leads carry no inductance in the
+configurations that CI runs. The D and X buses are TopMetal2 lines 191 um
+(D) and 132 um (X) long, and the shields beside them are tied to vdd at the
+upper end only, so the differential mode returns on the opposite bus. The
+following table gives the series inductance from the lead end to the
+farthest taps of each bus (``layout/bus_inductance.py`` on the drawn layout,
+runs/bus_inductance.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Tap
+     - Return on the opposite bus
+     - Return on the vdd shield
+   * - Pair
+     - 3.4 to 11.9 pH
+     - 4.4 to 11.6 pH
+   * - Farthest trim unit
+     - 56.0 pH (D), 75.5 pH (X)
+     - 72.9 pH (D), 73.5 pH (X)
+   * - Buffer inputs
+     - 75.2 to 75.6 pH
+     - 93.7 to 94.1 pH
+   * - Injectors
+     - 88.4 pH
+     - 106.9 pH
+
+With the loads measured behind each bus segment at 36 GHz, the buses act
+as 39.1 pH in each D lead and 28.3 pH in each X lead (L_eq, the mean of the
+two sides). Carried in the tank's leads at tt on the extracted macro, they
+lower f3 from 36.64 to 31.23 GHz and f1 from 12.27 to 11.98 GHz at the held
+code, so f3/f1 falls from 2.983 to 2.990 over the codes to 2.606 to 2.615,
+under the 2.90 that the third-peak row allows. The lock range moves from
+22.65 to 25.57 GHz to 21.99 to 24.82 GHz, both band edges still lock with
+489 mV of swing, C_D reads 192.4 fF against 192.3 fF without the leads, and
+the loop gain at the fundamental rises from 2.54 to 2.65. In silicon the
+macro as drawn would therefore lose its third peak. The buses have not been
+shortened, and this stands on the pending list.
+
+Without the bus inductance the tank's margins are thin. On the extracted
+macro L1 reads 0.5764 nH, 1.1% above its 0.57 nH bound, f3/f1 lies 2.9%
+above its lower bound and 3.3% below its upper one, and C_D is 0.750 of its
+bound at the held code and 0.778 at code 0 at fast_hot, against 0.8
+(runs/bench_figures_extracted.md).
 
 10. Power-down
 ==============
@@ -783,9 +823,11 @@ The following items are not met.
 
 - The drawn wiring misses its budgets on D, X and D to X (section 9). The
   rows that the budgets protect, f3/f1 and C_D, are met.
-- The estimated inductance of the D and X buses lowers f3/f1 by about 11% on
-  schematic blocks (section 9). The buses have not been shortened, and the
-  capacitance-only extraction on which the rows are met does not see it.
+- The inductance of the D and X buses, carried in the tank's leads, lowers
+  f3/f1 on the extracted macro from 2.98 to 2.61 at tt (section 9). The
+  buses have not been shortened, and the rows are met without it.
+- One lead inductance a net reproduces the distributed buses within -0.64%
+  to +0.35% of f3/f1 over the codes, against 0.5% (design note 39).
 - The lock time against the divider with L2 and L3 shorted is 0.69 of the
   conventional one's, against the stretch target of 0.5.
 - The power at tt is 16.45 mW, 0.03 mW above the earlier core's 16.42 mW.

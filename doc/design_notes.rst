@@ -400,3 +400,91 @@ kit's devices. The shared library does not read ``.spiceinit`` from ``SPICE_USER
 where signoff puts the lines that load the kit's OSDI models. The bench now
 reads that ``.spiceinit`` and runs its lines before it loads the deck, and
 fails when the file is missing.
+
+34. Tank bench read C_D and L1 through the leads
+================================================
+
+With 50 pH in each D lead and 45 pH in each X lead, the tank bench read C_D
+as 108 fF on the extracted macro, whose own C_D is 192.5 fF, and 97 fF on an
+ideal core of 190 fF. It read L1 as 0.666 nH against 0.576 nH, because its
+coil carried both X leads. The D shunt at the core's nodes takes in an
+inductive term from the leads. The bench now takes C_D from the core's own
+admittance, the measured two-port less the tank's own two-port with the same
+leads, and adds the D lead load, the D shunt of the coil with its leads
+zeroed. L1 is read from that coil. Both agree within 0.12% with the leads
+zeroed and carried, and the ideal core of tests/cases/tank/ holds the bench
+to 190 fF in the tests.
+
+35. A listed cell loses its .if
+===============================
+
+The first form of the comparison option selected two shorts with ``.if``
+inside ``ilfd_tank``. signoff writes a listed cell's dot cards ahead of its
+elements, so the shorts landed in every tank, D was tied to X in ``ilfd``,
+and the tank bench stopped with "argument out of range for divide". The
+short is now a voltage-controlled current source of 1e6 S, set to zero in the
+harmonic tank.
+
+36. Lead values refused and lost
+================================
+
+``signoff sim ... --at tank_lead_d=50p`` stopped on the tank and band
+benches, because signoff refuses a setting that the deck never names, and
+the tank is a cell outside the deck. The top cell ``ilfd`` now passes both
+lead parameters to its tank by name. On the command benches the setting was
+accepted and lost: signoff writes it into the header, which the sweep decks
+include before the netlist, so the tank file's zero defaults won. The sweep
+and model decks now repeat the header's settings that a cell also defines
+after the netlist, since the last ``.param`` of a name wins.
+
+37. Round loads understated the D bus
+=====================================
+
+The first estimate of L_eq took the loads behind each tap from round
+figures (the pair 68 fF and the injectors 30 fF of C_D) and gave 24 pH on D.
+The loads measured on the short variant at 36 GHz give 39 pH: at the third
+peak the pair's gate-drain coupling to the opposite X node leaves it only
+14 fF of susceptance, and the buffer and the injectors at the far end carry
+35 and 23 fF. The carried values now come from the measured loads
+(runs/bus_loads.toml).
+
+38. Load shares from raw currents
+=================================
+
+The first shares of the bus_loads bench were ratios of the imaginary parts
+of the segment currents. Near 36 GHz the node voltage has a large phase, and
+the shares came out negative (-0.65 behind the pair). The shares are now
+ratios of the susceptances, each current divided by the node voltage first.
+
+39. One lead inductance does not follow the codes
+=================================================
+
+With the carried L_eq of the held code (39.1 pH on D, 28.3 pH on X) the
+short variant's f3/f1 differs from the distributed variant's by -0.64% at
+code 0 to +0.35% at code 7, against the 0.5% allowed (runs/bus_inductance.md,
+schematic blocks). The trim units sit in the middle of the buses, so the
+share of the load behind each segment moves with the code: L_eq on D is
+44.0 pH at code 0 and 36.9 pH at code 7. A grid of nine pairs from 34 to
+44 pH on D and 22 to 34 pH on X kept a spread of 0.9 to 1.0% over the codes,
+so a single pair could at best be centred at about +-0.46%, and none was
+adopted. The spread grows with the bus inductance, and the check stays open
+for the compact floorplan, whose buses are about a third as long.
+
+40. Palace's error estimate took half of each solve
+===================================================
+
+With Palace's default estimator tolerance each of the 33 solves of the D
+buses took about 100 s, much of it spent on the error estimate, although no
+mesh adaptation follows. The EM model sets the estimator tolerance to 1e-2
+with at most 50 iterations, and a solve takes about 50 s.
+
+41. Thin paths read as resistors in Palace
+==========================================
+
+The pair's gate buses, the buffer's gate buses and XCFX's Metal3 lead run
+through single-via stacks and 0.2 um lines. With gds2palace's surface
+conductors these taps read 45 to 64 ohm in series, and through that much
+resistance the open buses' capacitance pulls the shorted-port reading down.
+The EM record flags any tap above 20 ohm and does not compare it. Solving
+inside the conductors, or a second port on the block's TopMetal1 pad, is
+the next step for these taps.

@@ -372,9 +372,9 @@ table.
 ================
 
 The fourth review read the signed-off macro, its records and the plan for
-the tank's buses. The case that this project has fixed so far is listed in
-the following table. The cases R31 and R33 to R38 stand on the pending list
-until their fixes are built.
+the tank's buses. Its cases are listed in the following table. A case whose
+fix waits for the compact floorplan is marked open and stands on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +385,17 @@ until their fixes are built.
      - Severity
      - Fix
      - Covered by
+   * - R31
+     - The plan put the buses' effect at about 1% of f3. With the estimated
+       bus inductance lumped between the blocks, f3/f1 fell from 3.07 to
+       2.71 on the floorplan before the buffer was drawn, under the 2.90
+       row, while the capacitance-only extraction meets 2.98 to 3.00.
+     - silicon
+     - Compact floorplan, the bus inductance carried in ``ilfd_tank``, the
+       tank solved again. Open: the floorplan and the re-solve.
+     - bus-inductance record (runs/bus_inductance.md): the drawn macro's
+       taps from the layout and from Palace, and the extracted macro at tt
+       with its L_eq carried (f3/f1 2.61 against 2.99).
    * - R32
      - A clean-clone sign-off of the drawn macro took 32.6 minutes and 212
        CPU-minutes on 8 cores; on 2 cores that is at least 106 minutes of
@@ -398,3 +409,55 @@ until their fixes are built.
        time-outs set for 2 cores.
      - timed clean-clone runs on 8 and on 2 cores with the per-bench table
        in runs/ci_time.md; lock window record in runs/lock_window.md.
+   * - R33
+     - The LEF pins of dp, dn, xp and xn cover each whole bus, so the
+       inductor lead may land anywhere along it.
+     - integration
+     - Each tank pin at the lead end only, the rest under OBS. Open.
+     - signoff's lef check, once the pins are cut.
+   * - R34
+     - A trim unit is 67 um wide and straddles the axis, so the bank as
+       drawn cannot come within the floorplan's guide values of the lead
+       end.
+     - silicon
+     - A trial placement estimated first, with narrower units, halves apart
+       or the bank split. Open.
+     - per-tap table of the new floorplan in the bus-inductance record.
+   * - R35
+     - One inductance at the load-weighted centre overstates the bus.
+     - blocks the plan's criteria
+     - Carry L_eq = sum of L_seg (C_down/C_node)^2, with the loads measured
+       behind each segment (``layout/bus_variant.py``). On the drawn macro
+       the carried form misses the distributed variant by -0.64% to +0.35%
+       over the codes (design note 39). Open: the bounding runs and the
+       0.5% check on the compact floorplan.
+     - distributed run of the bus-inductance record.
+   * - R36
+     - The tank bench read C_D about 45 fF low and L1 across both X leads
+       once the leads carry inductance.
+     - a row passes falsely
+     - L1 from the coil with its leads zeroed, C_D from the core's own
+       admittance (design note 34).
+     - tank bench on the extracted macro with the leads zeroed and carried
+       (C_D 192.27 and 192.43 fF, L1 unchanged), and the ideal core of
+       known C_D in tests/test_tank_bench.py.
+   * - R37
+     - ``ilfd_conv`` tied xp to dp at the tank's ports, so with inductive
+       leads L2 is no longer shorted, and the inductor fault's patch takes
+       tank lines as context.
+     - CI and the stretch row
+     - A tank option shorts L2 and L3 at the inductors and keeps the leads;
+       ``ilfd_conv`` uses it; the inductor fault's patch made again. Open:
+       the retuning capacitor is sized again when the leads carry their
+       values.
+     - harmonic bench, which prints both free-running frequencies
+       (12.0047 and 12.0307 GHz with the leads zeroed); the faults check.
+   * - R38
+     - The tap table and its -11.8% came from the floorplan before the
+       buffer was drawn, and the thin margins of L1, f3/f1 and C_D were not
+       stated.
+     - documentation
+     - The tap table taken from the signed-off layout by
+       ``layout/bus_inductance.py``; the margins stated in the datasheet.
+       Open: the re-solve that centres them.
+     - bus-inductance record; datasheet section 9.

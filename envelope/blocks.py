@@ -13,8 +13,8 @@ from measure import (MeasureError, ReadError, SettleError, WindowError,
                      mean_frequency, read_waveform, resolve_window)
 from measure.crossings import check_signal
 from measure.reader import read_text
-from sweep.deck import (SweepError, divider_deck, environment, inline, run, simulate,
-                        workers)
+from sweep.deck import (SweepError, divider_deck, environment, inline, run, settings_after,
+                        simulate, workers)
 
 PARALLEL_RUNS = 4
 CODES         = range(8)
@@ -285,6 +285,7 @@ def two_port_deck(code):
         f"* two-port at D and X, code {code}",
         f".include {header}",
         f".include {netlist}",
+        settings_after(header, netlist),
         inline("spice/ilfd.spice"),
         inline("benches/rails.spice"),
         inline("benches/fixture.spice"),
@@ -301,6 +302,7 @@ def block_deck(title, bench, parameters, control):
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        settings_after(header, netlist),
         f".param {values}",
         inline(f"benches/model/{bench}.spice"),
         ".option method=gear reltol=1e-4",

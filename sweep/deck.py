@@ -58,6 +58,21 @@ def inline(path):
     return "\n".join(lines)
 
 
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE | re.MULTILINE)
+
+
+def settings_after(header, netlist):
+    """The header's .param lines that a cell of the netlist also defines.
+
+    signoff writes a run's --at settings into the header, which a deck
+    includes before the netlist; repeat them after it, because the last
+    .param of a name wins and a cell's default would otherwise hold.
+    """
+    defined = set(PARAMETER.findall(Path(netlist).read_text(errors="replace")))
+    return "\n".join(line for line in Path(header).read_text(errors="replace").splitlines()
+                     if (match := PARAMETER.match(line.strip())) and match.group(1) in defined)
+
+
 def divider_deck(title, source, parameters, top="ilfd", stop_ns=RUN_NS,
                  save="v(xdut.dp) v(xdut.dn) v(outp) v(outn) v(inp) v(inn)"):
     """Deck of the divider in the bench fixture, writing wave.dat (vd, vo, vi)."""
@@ -70,6 +85,7 @@ def divider_deck(title, source, parameters, top="ilfd", stop_ns=RUN_NS,
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        settings_after(header, netlist),
         inline(f"spice/{top}.spice"),
         f".param {values}" if values else "",
         fixture,

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import Waveform, relative_phase
-from sweep import lockrange, locktime
+from sweep import deck, lockrange, locktime
 from sweep.lockrange import locked_span, narrow, split
 
 # ------------------------------------------------------------------------------
@@ -233,3 +233,23 @@ def test_window_deck_sets_frequency_and_length():
     assert ".param fin=22.7g" in deck and "tran 1p 20n 0 1p uic" in deck
     with pytest.raises(SystemExit):
         window.deck_at("* t\n.control\n.endc\n", 22.7)
+
+
+# ------------------------------------------------------------------------------
+# Settings after the netlist
+# ------------------------------------------------------------------------------
+
+def test_settings_after_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n.param tank_lead_d=50p\n")
+    netlist.write_text(".param tank_lead_d = 0\n.subckt ilfd_tank dp dn\n.ends\n")
+    assert deck.settings_after(header, netlist) == ".param tank_lead_d=50p"
+
+
+def test_settings_after_netlist_none(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text(".subckt ilfd_tank dp dn\n.ends\n")
+    assert deck.settings_after(header, netlist) == ""

@@ -166,7 +166,7 @@ library `libngspice.so.0` (for the lock-time bench), with the IHP SG13G2
 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, OpenVAF for the
 envelope model, Icarus Verilog (with ngspice's d_cosim library) for the
 logic, the stock OpenROAD flow under `$FLOW_HOME` with Yosys and OpenROAD,
-Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which
+Python 3.11 with numpy, scipy, matplotlib, pytest and KLayout's `klayout` module, and `signoff`, the sign-off command of this machine, which
 runs the kit's KLayout DRC deck, Magic and netgen for the drawn core.
 `signoff` judges every row of the specification on the benches of this
 project, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands on
@@ -189,6 +189,16 @@ corner. `make sim CORNER=slow_cold` runs the centre bench at another corner.
 `make wiring` writes the extracted wiring of D, X and nbias to
 `runs/wiring.txt`, and `make crossings` runs the shortest benches at the
 crossings of the ranges, outside CI, into `runs/crossings.md`.
+`make bus-inductance` reads the series inductance of the drawn D and X buses
+from the layout (`layout/bus_inductance.py`), measures the load behind each
+bus segment on a schematic variant with each tap on its own node
+(`layout/bus_variant.py`), and runs that distributed variant against the
+lumped L_eq, and `make macro-leads` runs the extracted macro's tank, band and
+lock range at tt with L_eq in the tank's leads (`runs/bus_inductance.md`).
+The leads are zero unless a run sets them, as in
+`signoff sim signoff/ilfd.toml tank --at tank_lead_d=39.1p --at tank_lead_x=28.3p`.
+`make em` checks the bus inductance with Palace in a virtual environment of
+its own (`runs/em_buses.md`).
 `make lock-window` reruns the lock-range points near both edges for 20 ns and
 judges them under shorter windows (`runs/lock_window.md`).
 `.ci/timed_run CLONE [CORES]` runs `.ci/run` on a clean clone under
@@ -215,7 +225,8 @@ records and the waveforms of a sign-off run.
 | rtl/       | band-select logic in SystemVerilog                                |
 | logic/     | logic bench around the model, the reset test, and the writer of its model case |
 | flow/      | OpenROAD flow configuration, constraints, fill and timing scripts of the logic, and its density helper |
-| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank, the buffer, the bias, the decoupling and the macro, its LEF writer, the blocks' own extraction for make wiring, the finger joiner and the wiring sums of the extracted macro |
+| layout/    | KLayout scripts that draw the pair, the injectors, the trim bank, the buffer, the bias, the decoupling and the macro, its LEF writer, the blocks' own extraction for make wiring, the finger joiner and the wiring sums of the extracted macro, and the bus-inductance estimate with its segmented schematic |
+| em/        | EM check of the drawn buses with Palace, outside CI                |
 | crossings/ | configuration of the crossing runs, outside CI                    |
 | benches/   | ngspice decks, the shared fixture and its rails (ramped, held, through a bond wire), the stress script, the model's block decks and the logic's testbenches |
 | measure/   | measurement of lock, phase, swing, harmonics, lock time and start-up from wrdata files |
