@@ -139,6 +139,7 @@ lock-window: all
 # carried L_eq in its leads, all at tt on schematic blocks, into build/bus/.
 # The runs with inductance miss the f3/f1 rows, so make goes on past their
 # status and checks that each wrote its log.
+# L_eq of the drawn macro (runs/bus_inductance.md, section 2)
 BUS    := build/bus
 LEAD_D ?= 39.1p
 LEAD_X ?= 28.3p

@@ -111,7 +111,7 @@ extracted macro).
 =============================
 
 The figures below come from one ``signoff run signoff/ilfd.toml`` of the
-extracted macro, made by ``.ci/run`` on a clean clone of 64e424f and recorded
+extracted macro, made by ``.ci/run`` on a clean clone of c70732a and recorded
 in runs/signoff_extracted.md and runs/bench_figures_extracted.md. The macro
 in that run is Magic's capacitance extraction of the drawn ``ilfd_core``
 with its thin-oxide fingers joined (build/extracted/ilfd_core.merged.spice),
@@ -145,7 +145,7 @@ at the same corner in the same run. The logic rows come from the same run
      - extracted
    * - Locking range at a fixed code
      - at least 1.2 GHz
-     - 2.92 GHz
+     - 2.94 GHz
      -
      -
      - extracted
@@ -187,7 +187,7 @@ at the same corner in the same run. The logic rows come from the same run
      - extracted
    * - Model locking range at the fixed code
      - within 15% of the transistors
-     - 3.12 GHz (6.9%)
+     - 3.12 GHz (5.9%)
      -
      -
      - model
@@ -219,7 +219,7 @@ at the same corner in the same run. The logic rows come from the same run
 The specification judges the locking range and the power at tt alone, and
 the power at fast_hot lies above 18 mW at 1.32 V and 85 C, where the
 specification sets no limit. The locking range at tt runs from 22.65 to
-25.57 GHz at code 4. The model locks from 22.48 to 25.60 GHz there.
+25.60 GHz at code 4. The model locks from 22.48 to 25.60 GHz there.
 
 The project adds the following rows on the same run, as checks of the
 design itself.
@@ -572,7 +572,7 @@ two sides). Carried in the tank's leads at tt on the extracted macro, they
 lower f3 from 36.64 to 31.23 GHz and f1 from 12.27 to 11.98 GHz at the held
 code, so f3/f1 falls from 2.983 to 2.990 over the codes to 2.606 to 2.615,
 under the 2.90 that the third-peak row allows. The lock range moves from
-22.65 to 25.57 GHz to 21.99 to 24.82 GHz, both band edges still lock with
+22.65 to 25.60 GHz to 21.99 to 24.82 GHz, both band edges still lock with
 489 mV of swing, C_D reads 192.4 fF against 192.3 fF without the leads, and
 the loop gain at the fundamental rises from 2.54 to 2.65. In silicon the
 macro as drawn would therefore lose its third peak. The buses have not been

@@ -378,7 +378,10 @@ last 12 ns of 20 was 3.9 degrees, so it had not settled by 6 ns. Outside an
 edge, a 6 ns window passes a slipping divider as locked only within 9.3 MHz
 of the input edge (a phase creep of 10 degrees in 6 ns). Both zones lie within the lock-range search's
 27.8 MHz resolution, and the band edges lie more than 1.3 GHz inside the
-lock range at tt.
+lock range at tt. Once the tank's leads were written as inductors of zero,
+which changes only the matrix, the sign-off run read 25.597 GHz as locked
+(1.25 degrees of spread), as the 20 ns run does, and the range as 2.944 GHz
+in place of 2.917 GHz, so numerical noise decides that point.
 
 32. Locktime branches by stop and resume failed
 ===============================================

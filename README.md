@@ -40,7 +40,7 @@ order.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/ilfd.toml` of the
-extracted macro, made by `.ci/run` on a clean clone of 64e424f: `ilfd_core`
+extracted macro, made by `.ci/run` on a clean clone of c70732a: `ilfd_core`
 is Magic's extraction of `build/gds/ilfd_core.gds`, the whole active divider
 with its buffer, bias and decoupling, with capacitance only and its
 thin-oxide fingers joined (`build/extracted/ilfd_core.merged.spice`, made by
@@ -57,7 +57,7 @@ The rows of the specification measure as follows on the extracted macro.
 |----------------------------|------------|----------|-----------|-----------|-----------|
 | Lock at 24.125 GHz         | locked     | locked   | locked    | locked    | centre    |
 | Lock at 24.00 and 24.25 GHz| locked     | locked   | locked    | locked    | band      |
-| Locking range, fixed code  | >= 1.2 GHz | 2.92 GHz | -         | -         | lockrange |
+| Locking range, fixed code  | >= 1.2 GHz | 2.94 GHz | -         | -         | lockrange |
 | Buffer swing, worse edge   | >= 300 mV  | 492 mV   | 549 mV    | 458 mV    | band      |
 | Lock time, worst of seven  | <= 5 ns    | 0.31 ns  | 0.29 ns   | 0.33 ns   | locktime  |
 | Start-up to 90%            | <= 5 ns    | (1.96 ns)| 1.70 ns   | (2.32 ns) | startup   |
@@ -68,7 +68,7 @@ The rows of the specification measure as follows on the extracted macro.
 Figures in parentheses are printed at corners where the specification sets
 no row; the power at fast_hot (1.32 V, 85 C) lies above 18 mW, where the
 specification does not judge it. The locking range runs from 22.65 to
-25.57 GHz at code 4. A lock run is 12 ns long and judged over its last
+25.60 GHz at code 4. A lock run is 12 ns long and judged over its last
 6 ns (design note 31 gives the zone near a lock edge that this cannot
 resolve).
 
@@ -126,7 +126,7 @@ Every other row held; the lowest loop gain is 2.26 at ff, 85 C and 1.08 V.
 
 The envelope model (`model/ilfd_env.va`) takes its parameters from block
 runs at its own corner and locks from 22.48 to 25.60 GHz at tt and code 4,
-3.12 GHz against the transistors' 2.92 GHz, 6.9% apart, so the goal
+3.12 GHz against the transistors' 2.94 GHz, 5.9% apart, so the goal
 `model_error_pct` (at most 15%) is met in the same run. The lock map over
 codes and corners (`make lockmap`, `runs/lockmap.log`) was made on the
 earlier drawn core and has not been run again.
@@ -157,7 +157,8 @@ The drawn wiring misses its budgets after three recorded attempts
 (`runs/wiring_attempts/record.md`) and stays on `signoff/pending`, which CI
 prints. A clean-clone `.ci/run` of 64e424f took 15.8 minutes of wall time and
 105 CPU-minutes on 8 cores, and 50 minutes pinned to 2 cores
-(`runs/ci_time.md`).
+(`runs/ci_time.md`). One of c70732a took 20.4 minutes and 92.4 CPU-minutes
+on 8 cores, three of them shared with a Palace run.
 
 ## 3. Use
 

@@ -15,15 +15,15 @@
 |---|---|---|---|
 | buffer_drain_v | 0.321663 | 0.161632 | 0.486681 |
 | buffer_tail_ratio | 9.90223 | 9.50626 | 10.2164 |
-| buffer_tail_ratio_running | 10.4078 | 10.7548 | 10.5158 |
-| drain_amplitude_v | 0.910462 | 0.90543 | 0.899558 |
-| mirror_error_pct | 4.07838 | 7.5476 | 5.1579 |
-| nbias_rise | 3.889720e-10 | 4.496701e-10 | 3.420741e-10 |
-| nbias_rise_ns | 0.388972 | 0.44967 | 0.342074 |
+| buffer_tail_ratio_running | 10.408 | 10.7547 | 10.5156 |
+| drain_amplitude_v | 0.910466 | 0.905423 | 0.899558 |
+| mirror_error_pct | 4.07956 | 7.5475 | 5.15596 |
+| nbias_rise | 3.889740e-10 | 4.496711e-10 | 3.420758e-10 |
+| nbias_rise_ns | 0.388974 | 0.449671 | 0.342076 |
 | nbias_v | 0.713564 | 0.804197 | 0.627931 |
 | nmos_shift_v | 0.718924 | 0.529432 | 0.912248 |
 | pair_tail_ratio | 14.9585 | 14.5046 | 15.414 |
-| pair_tail_ratio_running | 15.318 | 15.5547 | 15.5648 |
+| pair_tail_ratio_running | 15.3181 | 15.5549 | 15.5685 |
 | pmos_bias_v | 0.788321 | 0.564169 | 1.01952 |
 | reference_drain_v | 0.336333 | 0.184857 | 0.44248 |
 | tail_drain_v | 0.332104 | 0.168729 | 0.499334 |
@@ -33,14 +33,14 @@
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | f_out_ghz | 12.06247 | 12.06244 | 12.06249 |
-| gate_source_v | 1.38032 | 1.39609 | 1.43437 |
+| gate_source_v | 1.38059 | 1.39609 | 1.43447 |
 | h3_dbc | -26.75 | -25.66 | -27.67 |
 | locked | 1 | 1 | 1 |
 | power_mw | 16.4484 | 15.2726 | 18.2885 |
-| stress_v | 1.48028 | 1.51107 | 1.46414 |
+| stress_v | 1.48023 | 1.51107 | 1.46414 |
 | swing_mv | 493.45 | 551.31 | 458.57 |
-| well_current_ua | 0.0970494 | 0.257929 | 0.124076 |
-| well_forward_v | 0.534301 | 0.54715 | 0.522361 |
+| well_current_ua | 0.0860055 | 0.249785 | 0.114042 |
+| well_forward_v | 0.534309 | 0.547152 | 0.522359 |
 
 ## flow
 
@@ -67,21 +67,21 @@
 | f_free_ghz_harmonic | 12.0047 |
 | lock_ns_conventional | 0.4476 |
 | lock_ns_harmonic | 0.3091 |
-| lock_ratio | 0.6907 |
+| lock_ratio | 0.6906 |
 
 ## lockrange
 
 | Figure | tt |
 |---|---|
-| high_ghz | 25.5694 |
+| high_ghz | 25.5972 |
 | low_ghz | 22.6528 |
-| range_ghz | 2.9167 |
+| range_ghz | 2.9444 |
 
 ## locktime
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| lock_ns | 0.3091 | 0.2929 | 0.3337 |
+| lock_ns | 0.3091 | 0.2929 | 0.3336 |
 
 ## logic
 
@@ -127,7 +127,7 @@
 | g_0_idle_a4_ms | 1.4831 |
 | g_0_idle_a5_ms | 2.1827 |
 | g_0_idle_a6_ms | 2.8612 |
-| g_0_idle_a7_ms | 3.4841 |
+| g_0_idle_a7_ms | 3.4842 |
 | g_0_idle_a8_ms | 4.0382 |
 | g_i_a1_ms | 1.9343 |
 | g_i_a2_ms | 1.8597 |
@@ -193,40 +193,40 @@
 | range_code7_ghz | 2.8875 |
 | range_ghz | 3.1187 |
 | ratio_xd | 0.7678 |
-| s_code0_ff | 348.7561 |
+| s_code0_ff | 348.7560 |
 | s_code1_ff | 359.1419 |
 | s_code2_ff | 369.5223 |
-| s_code3_ff | 379.8992 |
-| s_code4_ff | 390.3513 |
+| s_code3_ff | 379.8993 |
+| s_code4_ff | 390.3514 |
 | s_code5_ff | 400.6497 |
-| s_code6_ff | 410.9432 |
+| s_code6_ff | 410.9433 |
 | s_code7_ff | 421.2343 |
 
 ## powerdown
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| buffer_tail_ua | 0.00450164 | 1.2587E-05 | 0.271293 |
+| buffer_tail_ua | 0.00450164 | 1.25871E-05 | 0.271293 |
 | iref_down_mv | 8.27354 | 9.56682 | 8.5026 |
 | nbias_down_mv | 5.07162 | 6.07437 | 5.4142 |
-| pair_tail_ua | 0.00672559 | 1.86913E-05 | 0.405592 |
-| standby_ua | 0.0104182 | 8.18242E-05 | 0.620862 |
-| tail_ua | 0.0112272 | 3.12783E-05 | 0.676885 |
-| wake_lock_minus_ns | 1.5425 | 1.8668 | 1.8087 |
-| wake_lock_ns | 1.6287 | 2.0190 | 1.8087 |
-| wake_lock_plus_ns | 1.6287 | 2.0190 | 1.7633 |
+| pair_tail_ua | 0.0067256 | 1.8667E-05 | 0.405592 |
+| standby_ua | 0.0104181 | 8.17873E-05 | 0.620862 |
+| tail_ua | 0.0112272 | 3.12541E-05 | 0.676885 |
+| wake_lock_minus_ns | 1.5425 | 1.8670 | 1.8086 |
+| wake_lock_ns | 1.6279 | 2.0194 | 1.8086 |
+| wake_lock_plus_ns | 1.6279 | 2.0194 | 1.7633 |
 
 ## startup
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| f_free_ghz | 12.00451 | 12.04708 | 12.02489 |
+| f_free_ghz | 12.00450 | 12.04708 | 12.02488 |
 | free_swing_mv | 485.95 | 539.99 | 444.00 |
-| gate_source_v | 1.22859 | 1.2756 | 1.18812 |
-| startup_ns | 1.9622 | 1.6991 | 2.3196 |
-| stress_v | 1.25131 | 1.31068 | 1.21203 |
-| well_current_ua | -0.54715 | -0.247561 | -0.900196 |
-| well_forward_v | 0.431628 | 0.439763 | 0.423137 |
+| gate_source_v | 1.2286 | 1.27559 | 1.18828 |
+| startup_ns | 1.9613 | 1.6983 | 2.3183 |
+| stress_v | 1.2513 | 1.31066 | 1.21205 |
+| well_current_ua | -0.56685 | -0.251529 | -0.918361 |
+| well_forward_v | 0.431621 | 0.439782 | 0.423142 |
 
 ## supply
 
@@ -235,7 +235,7 @@
 | locked | 1 | 1 |  |
 | ripple_mv | 5.220 | 5.745 |  |
 | wake_droop_mv |  |  | 51.21 |
-| wake_lock_ns |  |  | 1.9965 |
+| wake_lock_ns |  |  | 1.9973 |
 
 ## tank
 

@@ -25,7 +25,7 @@ upper end only, so the differential mode returns on the opposite bus.
 | L_eq, vdd-shield return, 36 GHz loads | 49.8 (dp), 50.5 (dn), 28.2 (xp), 26.8 (xn) pH | section 7 |
 | Carried in the tank's leads | 39.1 pH a D lead, 28.3 pH an X lead | mean of the two sides |
 | f3/f1 over the codes, extracted macro | 2.983 to 2.990 without, 2.606 to 2.615 with L_eq | section 4 |
-| Lock range at tt, extracted macro | 22.65 to 25.57 GHz without, 21.99 to 24.82 GHz with L_eq | section 4 |
+| Lock range at tt, extracted macro | 22.65 to 25.60 GHz without, 21.99 to 24.82 GHz with L_eq | section 4 |
 | Carried L_eq against the distributed buses | -0.63% to +0.35% of f3/f1 over the codes | section 3, schematic blocks |
 | Palace against the closed form, trim-unit steps | 5% (D) and 4% (X) lower at 12 GHz | section 5, drawn layout |
 
@@ -117,8 +117,8 @@ bound falls only because f1 falls, since the bound takes no lead inductance.
 The band bench at tt locks both band edges with the leads carried, at
 488.6 mV of swing at the worse edge against 492.1 mV without. The lock-range
 search at tt gives 21.986 to 24.819 GHz (2.833 GHz) with the leads carried,
-against 22.653 to 25.569 GHz (2.917 GHz) without (runs/signoff_extracted.md),
-so the range narrows by 2.9% and moves 0.7 GHz down with f1, and the band's
+against 22.653 to 25.597 GHz (2.944 GHz) without (runs/signoff_extracted.md),
+so the range narrows by 3.8% and moves 0.7 GHz down with f1, and the band's
 upper edge lies 0.57 GHz inside it.
 
 ## 5. EM check

@@ -14,36 +14,36 @@ Verdict: SIGNOFF PASS ilfd.
 | spec | pass | function_corners | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | spec | pass | band_low | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | spec | pass | band_high | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| spec | pass | lock_range | pass | 2.9167 GHz (at least 1.2) at tt |
+| spec | pass | lock_range | pass | 2.9444 GHz (at least 1.2) at tt |
 | spec | pass | mismatch_yield | pass | 1 (at least 0.9) at slow_cold, mean of 10 samples |
 | spec | pass | swing | pass | 457.89 mV (at least 300) at fast_hot; 3 values from 457.89 to 549.34 |
-| spec | pass | lock_time | pass | 0.3337 ns (at most 5) at fast_hot; 3 values from 0.2929 to 0.3337 |
-| spec | pass | startup | pass | 1.6991 ns (at most 5) at slow_cold |
+| spec | pass | lock_time | pass | 0.3336 ns (at most 5) at fast_hot; 3 values from 0.2929 to 0.3336 |
+| spec | pass | startup | pass | 1.6983 ns (at most 5) at slow_cold |
 | spec | pass | power | pass | 16.4484 mW (at most 18) at tt |
 | spec | pass | logic_bench | pass | 0 (at most 0) at tt |
 | spec | pass | logic_reset | pass | 0 (at most 0) at tt |
 | spec | pass | flow_setup | pass | 4.642 ns (at least 0) at tt |
 | spec | pass | flow_hold | pass | 0.1234 ns (at least 0) at tt |
 | spec | pass | flow_violations | pass | 0 (at most 0) at tt |
-| spec | pass | gate_stress_locked | pass | 1.43437 V (at most 1.65) at fast_hot; 3 values from 1.3803 to 1.4344 |
-| spec | pass | gate_stress_free | pass | 1.2756 V (at most 1.65) at slow_cold; 3 values from 1.1881 to 1.2756 |
-| spec | pass | start_frequency | pass | 12.00451 GHz (at least 10.854, at most 13.266) at tt; 3 values from 12.005 to 12.047 |
+| spec | pass | gate_stress_locked | pass | 1.43447 V (at most 1.65) at fast_hot; 3 values from 1.3806 to 1.4345 |
+| spec | pass | gate_stress_free | pass | 1.27559 V (at most 1.65) at slow_cold; 3 values from 1.1883 to 1.2756 |
+| spec | pass | start_frequency | pass | 12.0045 GHz (at least 10.854, at most 13.266) at tt; 3 values from 12.005 to 12.047 |
 | spec | pass | inductor_sense | pass | 0.576353 nH (at least 0.57, at most 0.63) at fast_hot; 3 values from 0.57635 to 0.57643 |
 | spec | pass | third_peak_low | pass | 2.98309 (at least 2.9) at tt; 3 values from 2.9831 to 2.9877 |
 | spec | pass | third_peak_high | pass | 2.99698 (at most 3.1) at fast_hot; 3 values from 2.9854 to 2.997 |
 | spec | pass | third_mode_gain | pass | -1.04401 (at most 0) at fast_hot; 3 values from -1.1456 to -1.044 |
 | spec | pass | drain_capacitance | pass | 0.749687 (at most 0.8) at fast_hot; 3 values from 0.73191 to 0.74969 |
 | spec | pass | loop_gain | pass | 2.37273 (at least 2) at fast_hot; 3 values from 2.3727 to 2.6214 |
-| spec | pass | startup_corners | pass | 2.3196 ns (at most 5) at fast_hot; 3 values from 1.6991 to 2.3196 |
+| spec | pass | startup_corners | pass | 2.3183 ns (at most 5) at fast_hot; 3 values from 1.6983 to 2.3183 |
 | spec | pass | free_swing | pass | 444 mV (at least 300) at fast_hot; 3 values from 444 to 539.99 |
-| spec | pass | mirror_ratio | pass | 7.5476 % (at most 10) at slow_cold; 3 values from 4.0784 to 7.5476 |
-| spec | pass | standby_current | pass | 0.620862 uA (at most 2) at fast_hot; 3 values from 8.1824e-05 to 0.62086 |
-| spec | pass | powerdown_tails | pass | 0.676885 uA (at most 1) at fast_hot; 3 values from 3.1278e-05 to 0.67688 |
-| spec | pass | wake_lock | pass | 2.019 ns (at most 5) at slow_cold; 3 values from 1.6287 to 2.019 |
+| spec | pass | mirror_ratio | pass | 7.5475 % (at most 10) at slow_cold; 3 values from 4.0796 to 7.5475 |
+| spec | pass | standby_current | pass | 0.620862 uA (at most 2) at fast_hot; 3 values from 8.1787e-05 to 0.62086 |
+| spec | pass | powerdown_tails | pass | 0.676885 uA (at most 1) at fast_hot; 3 values from 3.1254e-05 to 0.67688 |
+| spec | pass | wake_lock | pass | 2.0194 ns (at most 5) at slow_cold; 3 values from 1.6279 to 2.0194 |
 | spec | pass | supply_band | pass | 1 (at least 1) at tt fin=24.00g; 2 values from 1 to 1 |
-| spec | pass | supply_wake | pass | 1.9965 ns (at most 5) at slow_cold |
+| spec | pass | supply_wake | pass | 1.9973 ns (at most 5) at slow_cold |
 | rebuilt | n/a |  |  |  |
-| goals | pass | model_error_pct | pass | 6.9256 (at most 15) |
+| goals | pass | model_error_pct | pass | 5.9197 (at most 15) |
 | faults | pass | neighbour_takes_farther_code | pass | caught by spec:logic_bench: 13 (at most 0) at tt |
-| faults | pass | reference_unit_half_width | pass | caught by spec:mirror_ratio: 99.3742 % (at most 10) at fast_hot; 3 values from 54.903 to 99.374, 3 outside |
+| faults | pass | reference_unit_half_width | pass | caught by spec:mirror_ratio: 99.3742 % (at most 10) at fast_hot; 3 values from 54.91 to 99.374, 3 outside |
 | faults | pass | opposed_inductor_halves | pass | caught by spec:function_typical: 0 (at least 1) at tt |
