@@ -127,8 +127,9 @@ upper edge lies 0.57 GHz inside it.
 SG13G2 stackup that it ships), with the vdd shields and lines beside them,
 the TopVia2 arrays and each block's wiring down to the metal where the
 block connects, a differential port at the lead end and one at each tap
-(runs/em_buses.md, extracted layout). The D and X runs took 18 min 54 s and
-19 min 50 s on 3 processes. A 150 um pair solved the same way read 136.3 and
+(runs/em_buses.md, drawn layout). `make em` on a clean clone of c70732a
+took 35 min 20 s in all, of which the D and X runs took 16 min 38 s and
+16 min 43 s on 3 processes, and gave the same figures as a first run. A 150 um pair solved the same way read 136.3 and
 133.4 pH at 12 and 36 GHz, against 136.5 and 133.5 pH from the reference run
 of that geometry. The following table sets the loop inductance from the lead
 to each tap (twice the per-side figure) from the closed form of section 7,

@@ -24,10 +24,10 @@ Conductors are surface impedances (gds2palace's default), and each via array is 
 
 | Run                    | Mesh                                   | Processes | Wall time   |
 |------------------------|----------------------------------------|-----------|-------------|
-| check, shorted pair    |  13,558 tetrahedra,    92,260 unknowns |         3 | 0 min 25 s |
-| check, open pair       |  13,386 tetrahedra,    90,996 unknowns |         3 | 0 min 42 s |
-| D buses                |  58,011 tetrahedra,   404,974 unknowns |         3 | 18 min 54 s |
-| X buses                |  58,894 tetrahedra,   410,594 unknowns |         3 | 19 min 50 s |
+| check, shorted pair    |  13,558 tetrahedra,    92,260 unknowns |         3 | 0 min 27 s |
+| check, open pair       |  13,386 tetrahedra,    90,996 unknowns |         3 | 0 min 41 s |
+| D buses                |  58,011 tetrahedra,   404,974 unknowns |         3 | 16 min 38 s |
+| X buses                |  58,894 tetrahedra,   410,594 unknowns |         3 | 16 min 43 s |
 
 ## 2. Port convention
 
