@@ -198,6 +198,8 @@ lumped L_eq, and `make macro-leads` runs the extracted macro's tank, band and
 lock range at tt with L_eq in the tank's leads (`runs/bus_inductance.md`).
 The leads are zero unless a run sets them, as in
 `signoff sim signoff/ilfd.toml tank --at tank_lead_d=39.1p --at tank_lead_x=28.3p`.
+`make trial-placement` estimates the bus inductance of trial floorplans
+(`layout/trial_placement.toml`) into `runs/trial_placement.md`.
 `make em` checks the bus inductance with Palace in a virtual environment of
 its own (`runs/em_buses.md`).
 `make lock-window` reruns the lock-range points near both edges for 20 ns and
