@@ -525,7 +525,11 @@ its parts.
 
 Its sign-off (``signoff run signoff/core.toml``) checks DRC, LVS, the LEF
 abstract written by the same script (``build/lef/ilfd_core.lef``) and the
-extracted macro's f3/f1 over the codes at three corners.
+extracted macro's f3/f1 over the codes at three corners. In the abstract
+each tank pin (dp, dn, xp, xn) covers only the upper 5 um of its bus, where
+the inductor leads land, and each output pin the last 5 um of its line at
+the right edge. The rest of their metal is obstruction, so that a lead
+cannot land partway down a bus.
 
 .. image:: images/ilfd_core.png
 

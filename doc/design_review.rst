@@ -413,8 +413,10 @@ pending list.
      - The LEF pins of dp, dn, xp and xn cover each whole bus, so the
        inductor lead may land anywhere along it.
      - integration
-     - Each tank pin at the lead end only, the rest under OBS. Open.
-     - signoff's lef check, once the pins are cut.
+     - Each tank pin covers the upper 5 um of its bus at the lead end, and
+       each output the last 5 um at the right edge. The rest of their metal
+       is obstruction.
+     - signoff's lef check; tests/test_lef.py.
    * - R34
      - A trim unit is 67 um wide and straddles the axis, so the bank as
        drawn cannot come within the floorplan's guide values of the lead

@@ -37,6 +37,8 @@ TOP_MARGIN     = 2.0
 NBIAS_TRACK    = (2.0, 3.0)    # Metal4, left of the widest block
 SUPPLY_STRAP   = (5.0, 9.0)    # TopMetal2, outside the nbias track
 EDGE_MARGIN    = 1.0
+LEAD_PIN       = 5.0       # tank pins at the lead end only, the rest under OBS
+OUTPUT_PIN     = 5.0       # output pins at the right edge only
 BIAS_GAP       = 2.0       # bias left of the buffer, TopMetal1 pads apart
 BIAS_LIFT      = 1.6       # bias above the buffer's nbias stub
 DECAP_LIFT     = 10.0      # columns above the code leads
@@ -265,6 +267,17 @@ def inner_labels(core, placed):
                 label(core, metal, net, *centre(pins[net][0]))
 
 
+def pin_windows(core):
+    """LEF windows: each tank pin at the lead end, each output at its edge."""
+    bounds = box_um(core)
+    windows = {}
+    for net, (x1, x2) in BUSES.items():
+        windows[net] = (x1, bounds.top - LEAD_PIN, x2, bounds.top)
+    for net in ("outp", "outn"):
+        windows[net] = (bounds.right - OUTPUT_PIN, bounds.bottom, bounds.right, bounds.top)
+    return windows
+
+
 def draw():
     layout = new_layout()
     core = layout.create_cell("ilfd_core")
@@ -285,6 +298,7 @@ if __name__ == "__main__":
     macro_layout, macro = draw()
     macro_layout.write(output)  # noqa: F821 (set by klayout -rd)
     os.makedirs(os.path.dirname(os.path.abspath(lef)), exist_ok=True)  # noqa: F821
-    missing = write_lef(macro_layout, macro, PORTS, lef, DIRECTIONS)  # noqa: F821
+    missing = write_lef(macro_layout, macro, PORTS, lef, DIRECTIONS,  # noqa: F821
+                        clips=pin_windows(macro))
     if missing:
         raise RuntimeError(f"ports without a label: {' '.join(missing)}")

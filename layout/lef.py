@@ -96,12 +96,14 @@ def lef_shapes(region, dbu, shift):
 # Abstract
 # ------------------------------------------------------------------------------
 
-def write_lef(layout, cell, ports, path, directions=None, symmetry="X Y"):
+def write_lef(layout, cell, ports, path, directions=None, symmetry="X Y", clips=None):
     """Write a LEF 5.8 abstract of cell to path.
 
     ports lists the port nets; a port gets a PIN made of the merged metal that
     holds its labels in the top cell, and every other metal goes under OBS.
-    directions maps a port to INPUT, OUTPUT or INOUT (the default).
+    directions maps a port to INPUT, OUTPUT or INOUT (the default). clips maps
+    a port to a box (x1, y1, x2, y2) in um in the cell's frame; its PIN is cut
+    to that box, and the rest of its metal goes under OBS.
     """
     directions = {name: value.upper() for name, value in (directions or {}).items()}
     for name, value in directions.items():
@@ -118,6 +120,12 @@ def write_lef(layout, cell, ports, path, directions=None, symmetry="X Y"):
     frame = (0.0, 0.0)
     regions = {metal: merged_region(layout, cell, metal) for metal in METALS}
     pins = port_regions(layout, cell, ports, regions)
+    for port, (x1, y1, x2, y2) in (clips or {}).items():
+        window = db.Region(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+        for metal in list(pins[port]):
+            pins[port][metal] = pins[port][metal] & window
+            if pins[port][metal].is_empty():
+                del pins[port][metal]
 
     lines = [
         "VERSION 5.8 ;",
