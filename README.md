@@ -104,7 +104,8 @@ The drawn macro (`doc/images/ilfd_core.png`, made by `make picture`) is
 36,160 um2, of which the two decoupling columns (21.1 pF at tt, thick-oxide
 MOS behind 6.7 ohm under cap_cmim, leakage below 1 pA) take 5,000 um2. Its
 sign-off, `signoff run signoff/core.toml`, checks DRC, LVS, the LEF abstract
-and extraction at three corners and holds f3/f1 over the codes of the
+(whose tank pins cover only the lead end of each bus, and output pins only
+their edge) and extraction at three corners and holds f3/f1 over the codes of the
 extracted macro within 0.017 of 3. Its wiring bench prints Magic's wiring
 capacitance: 53.1 fF on dp, 50.4 fF on dn, 29.8 fF on xp, 34.2 fF on xn and
 2.0 fF from D to X, above the plan's budgets of 15, 20 and 1 fF, which stay
