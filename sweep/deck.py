@@ -126,10 +126,34 @@ def simulate(name, deck):
     return folder
 
 
+TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.]+)n\b", re.IGNORECASE | re.MULTILINE)
+
+
+def stop_of(deck):
+    """Stop time (s) of a deck's last transient."""
+    stops = TRAN.findall(deck)
+    if not stops:
+        raise SweepError("deck has no transient with a stop time in ns")
+    return float(stops[-1]) * 1e-9
+
+
+def checked_end(wave, stop, path):
+    """The waveform, if it reaches the deck's stop time.
+
+    A wave file cut at a line end reads as a shorter run, whose last window
+    would be judged in place of the run's own.
+    """
+    if wave.time[-1] < stop - 1e-12:
+        raise SweepError(f"{path} ends at {wave.time[-1] * 1e9:.4f} ns, "
+                         f"the run stops at {stop * 1e9:.4f} ns")
+    return wave
+
+
 def run(name, deck):
     """Run one divider deck in its own folder; return its waveform."""
     folder = simulate(name, deck)
-    return read_waveform(folder / "wave.dat", columns=("vd", "vo", "vi"))
+    path = folder / "wave.dat"
+    return checked_end(read_waveform(path, columns=("vd", "vo", "vi")), stop_of(deck), path)
 
 
 def run_all(jobs):

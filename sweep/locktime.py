@@ -12,7 +12,7 @@ import numpy as np
 from measure import (SettleError, lock_time, mean_frequency, read_waveform, relative_phase,
                      rising_crossings)
 
-from .deck import ROOT, SweepError, divider_deck, environment, report, run_all
+from .deck import ROOT, SweepError, checked_end, divider_deck, environment, report, run_all
 
 FIN_GHZ      = 24.125
 EDGE_NS      = 10.0
@@ -125,9 +125,12 @@ def branch_runs(top):
     if result.returncode != 0:
         raise SweepError(f"{folder}: shared-library run failed, see branches.log")
     columns = ("vd", "vo", "vi")
-    reference = read_waveform(folder / "reference" / "wave.dat", columns=columns)
-    waves = {error: read_waveform(folder / name / "wave.dat", columns=columns)
-             for error, name in zip(ERRORS_DEG, names)}
+    def read(name):
+        path = folder / name / "wave.dat"
+        return checked_end(read_waveform(path, columns=columns), STOP_NS * 1e-9, path)
+
+    reference = read("reference")
+    waves = {error: read(name) for error, name in zip(ERRORS_DEG, names)}
     return reference, waves
 
 

@@ -239,17 +239,34 @@ def test_window_deck_sets_frequency_and_length():
 # Settings after the netlist
 # ------------------------------------------------------------------------------
 
-def test_settings_after_netlist(tmp_path):
+@pytest.mark.parametrize("netlist_text, expected", [
+    (".param tank_lead_d = 0\n.subckt ilfd_tank dp dn\n.ends\n", ".param tank_lead_d=50p"),
+    (".subckt ilfd_tank dp dn\n.ends\n", ""),
+])
+def test_settings_after_netlist(tmp_path, netlist_text, expected):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "netlist.spice"
     header.write_text(".temp 27\n.param vdd=1.2\n.param tank_lead_d=50p\n")
-    netlist.write_text(".param tank_lead_d = 0\n.subckt ilfd_tank dp dn\n.ends\n")
-    assert deck.settings_after(header, netlist) == ".param tank_lead_d=50p"
+    netlist.write_text(netlist_text)
+    assert deck.settings_after(header, netlist) == expected
 
 
-def test_settings_after_netlist_none(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "netlist.spice"
-    header.write_text(".param vdd=1.2\n")
-    netlist.write_text(".subckt ilfd_tank dp dn\n.ends\n")
-    assert deck.settings_after(header, netlist) == ""
+# ------------------------------------------------------------------------------
+# Wave files that stop short
+# ------------------------------------------------------------------------------
+
+def test_stop_of_last_transient():
+    assert deck.stop_of("tran 1p 12n 0 1p uic\n* x\ntran 1p 14.0n 0 1p\n") == pytest.approx(14e-9)
+
+
+def test_stop_of_missing_fails():
+    with pytest.raises(deck.SweepError):
+        deck.stop_of("op\n")
+
+
+def test_short_wave_fails():
+    t = np.linspace(0.0, 8e-9, 801)
+    wave = Waveform("wave.dat", t, {"vd": np.zeros_like(t)})
+    with pytest.raises(deck.SweepError):
+        deck.checked_end(wave, 12e-9, "wave.dat")
+    assert deck.checked_end(wave, 8e-9, "wave.dat") is wave
