@@ -116,10 +116,16 @@ in runs/signoff_extracted.md and runs/bench_figures_extracted.md. The macro
 in that run is Magic's capacitance extraction of the drawn ``ilfd_core``
 with its thin-oxide fingers joined (build/extracted/ilfd_core.merged.spice),
 and only the tank with its lead loads is schematic. The sign-off tool labels
-these rows "on the schematic" because the tank has no layout. The model row
-comes from the envelope model of section 7, whose parameters are block runs
-at the same corner in the same run. The logic rows come from the same run
-(runs/logic.log and runs/flow.log hold their own records).
+these rows "on the schematic" because the tank has no layout. The schematic
+``ilfd_core`` carries none of the drawn wiring, which took the place of the
+fixed D capacitor, so it free-runs above the extracted macro; the held codes
+and every row whose source reads extracted, the specification's mismatch row
+among them although it names the schematic, apply to the extracted macro,
+and ``ilfd`` is simulated with the extracted ``ilfd_core`` from
+``make extract``. The model row comes from the envelope model of section 7,
+whose parameters are block runs at the same corner in the same run. The
+logic rows come from the same run (runs/logic.log and runs/flow.log hold
+their own records).
 
 .. list-table::
    :header-rows: 1

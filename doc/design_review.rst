@@ -463,3 +463,10 @@ pending list.
        ``layout/bus_inductance.py``; the margins stated in the datasheet.
        Open: the re-solve that centres them.
      - bus-inductance record; datasheet section 9.
+   * - R39
+     - The held codes were given beside the top cell, whose schematic core
+       lacks the drawn wiring and free-runs high.
+     - documentation
+     - README and datasheet state that codes and rows apply to the extracted
+       macro.
+     - README section 2, datasheet section 4.

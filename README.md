@@ -49,7 +49,12 @@ marks these rows "on the schematic". The row table is recorded in
 `runs/signoff_extracted.md` and every printed bench figure in
 `runs/bench_figures_extracted.md`. The held trim codes are 4 (tt), 2
 (slow_cold) and 6 (fast_hot), from the sweep of the extracted macro in
-`runs/trim.log`.
+`runs/trim.log`. The schematic `ilfd_core` carries none of the drawn wiring,
+which took the place of the fixed D capacitor, so it free-runs above the
+extracted macro; the held codes and the rows below, the specification's
+mismatch row among them although it names the schematic, apply to the
+extracted macro, and `ilfd` is simulated with the extracted `ilfd_core` from
+`make extract`.
 
 The rows of the specification measure as follows on the extracted macro.
 
