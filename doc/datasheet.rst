@@ -849,6 +849,11 @@ The following items are not met.
   (967.0) sets ``locked``. Sixteen windows resolve 1/16 count, so no count
   of this kind can tell that case, and it stays in as a listed miss.
 
+The characterisation records of input sensitivity, phase transfer, phase
+noise, input impedance, output spectrum, wide-band coverage over the codes
+and the 100-sample mismatch yield are not built, nor is the xschem symbol of
+``ilfd``. Each stands on the pending list.
+
 The following checks were not run: antenna and density rules of the drawn
 macro, current density of its strips by any tool, the gate resistance of
 the injectors and of the decoupling's poly fingers on the extracted netlist

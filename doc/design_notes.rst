@@ -491,3 +491,15 @@ resistance the open buses' capacitance pulls the shorted-port reading down.
 The EM record flags any tap above 20 ohm and does not compare it. Solving
 inside the conductors, or a second port on the block's TopMetal1 pad, is
 the next step for these taps.
+
+42. The schematic core runs above the held codes
+================================================
+
+The held codes were given beside the top cell, whose ``ilfd_core`` netlist
+in the spice folder is the schematic. That schematic has carried no D or X
+wiring since the fixed D cap was removed (note 15), so at the same code it
+free-runs above the extracted macro by the missing capacitance. The codes
+are swept and held on the extracted macro, which the divider's
+configuration simulates, and the README and datasheet now say that the held
+codes and rows apply to it. No run of the schematic core at the held codes
+is recorded here.
